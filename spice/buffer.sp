@@ -1,0 +1,3 @@
+* buffer: placeholder until its first cut lands (helper at work)
+.subckt buffer inp out ib vdd vss
+.ends buffer
