@@ -1,36 +1,39 @@
 wallhum-notch ac bench: dc gain, notch, depth, ripple and node peaks in both ranges
 * Rows: depth_50, depth_60 (and their 50-sample mismatch runs), ripple_50, ripple_60.
-* In each range the deck first trims at 27 C at its own process and supply (benches/trim27.ngs, the
-* trim bench's rule), then measures at the corner's temperature with that code (benches/acmeas.ngs);
-* code 16 is measured too (suffix _c16). Depth is the DC gain (0.1 Hz) less the least gain at the notch;
+* In each range the deck measures code 16 at the corner's temperature (suffix _c16, a printout), then
+* trims at 27 C at its own process and supply (benches/trim27.ngs, the trim procedure's rule) and
+* measures at the corner's temperature with the code picked (benches/acmeas.ngs): those are the rows'
+* figures (second review, case 2). Depth is the DC gain (0.1 Hz) less the least gain at the notch;
 * ripple is the spread of the gain from 0.1 Hz to 0.8 times the measured notch. Node peaks over 1 to
 * 100 Hz are relative to the source (DR2: n1 and nl <= 1.5, n1 - n3 <= 2). Every figure is printed
-* only when the operating point it rests on is valid (benches/oppoint.ngs, DR6).
+* only when the operating point it rests on is valid (benches/oppoint.ngs, DR6). The code and range
+* pins are altered in place (benches/setcode.ngs), never by re-reading the circuit.
 .include benches/fixture.inc
 .control
-op
-let tc = v(tcorner)
-echo "temp_c = $&tc"
+let tmp = @vdd[dc]
+set vddv = "$&tmp"
 foreach r 0 1
   if $r = 0
     set rn = 50
     set ftarget = 50
+    alter @vrng[dc] = 0
   else
     set rn = 60
     set ftarget = 60
+    alter @vrng[dc] = $vddv
   end
-  alterparam rng = $r
   * ---- code 16 at the corner's temperature
-  alterparam code = 16
-  reset
+  set c = 16
+  source benches/setcode.ngs
   set sfx = "{$rn}_c16"
   source benches/acmeas.ngs
   * ---- trim at 27 C, then measure at the corner's temperature with the code picked
   source benches/trim27.ngs
   echo "code_$rn = $tcode"
   echo "notch27_{$rn}_hz = $tnotch"
-  alterparam code = $tcode
-  reset
+  set c = $tcode
+  source benches/setcode.ngs
+  option temp=$tcorner
   set sfx = $rn
   source benches/acmeas.ngs
 end

@@ -8,12 +8,20 @@ wallhum-notch loop bench: phase margin of every amplifier loop, broken in place
 .include benches/fixture.inc
 .control
 set pmmin = 1000
-op
-set rn = 50
-source benches/oppoint.ngs
-if opok = 1
-  foreach r 0 1
-    set rng = $r
+set nloop = 0
+let tmp = @vdd[dc]
+set vddv = "$&tmp"
+foreach r 0 1
+  if $r = 0
+    set rn = 50
+    alter @vrng[dc] = 0
+  else
+    set rn = 60
+    alter @vrng[dc] = $vddv
+  end
+  op
+  source benches/oppoint.ngs
+  if opok = 1
     set lp = v.xf.xk1.vlb
     set vo = xf.x1
     set vf = xf.xk1.xfb
@@ -40,6 +48,9 @@ if opok = 1
     set name = buf_r$r
     source benches/loopmeas.ngs
   end
+end
+* the least margin only when all ten loops (five, in both ranges) were measured
+if $nloop = 10
   echo "pm_min_deg = $pmmin"
 end
 .endc

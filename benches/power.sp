@@ -4,17 +4,17 @@ wallhum-notch power bench: supply power in the 60 Hz range, the 100 nA reference
 * valid operating point (DR6) times vdd: the PTAT reference is fed from vdd, so it is counted.
 .include benches/fixture.inc
 .control
-alterparam rng = 1
-alterparam code = 16
-reset
+let tmp = @vdd[dc]
+set vddv = "$&tmp"
+alter @vrng[dc] = $vddv
 op
 set rn = 60
 source benches/oppoint.ngs
 if opok = 1
-  tran 100u 50m 0 100u
+  tran 500u 50m 0 500u
   let idd = -i(vdd)
   meas tran imean AVG idd from=0 to=50m
-  let pw = 1e6*imean*v(vdd)[0]
+  let pw = 1e6*imean*$vddv
   let iu = 1e6*imean
   echo "idd_ua = $&iu"
   echo "power_uw = $&pw"
