@@ -27,15 +27,18 @@ foreach r 0 1
   source benches/setcode.ngs
   set sfx = "{$rn}_c16"
   source benches/acmeas.ngs
-  * ---- trim at 27 C, then measure at the corner's temperature with the code picked
-  source benches/trim27.ngs
-  echo "code_$rn = $tcode"
-  echo "notch27_{$rn}_hz = $tnotch"
-  set c = $tcode
-  source benches/setcode.ngs
-  option temp=$tcorner
-  set sfx = $rn
-  source benches/acmeas.ngs
+  * ---- trim at 27 C, then measure at the corner's temperature with the code picked (only on a valid
+  * operating point: a trim on a wrong one would print a code that means nothing)
+  if $opvalid = 1
+    source benches/trim27.ngs
+    echo "code_$rn = $tcode"
+    echo "notch27_{$rn}_hz = $tnotch"
+    set c = $tcode
+    source benches/setcode.ngs
+    option temp=$tcorner
+    set sfx = $rn
+    source benches/acmeas.ngs
+  end
 end
 .endc
 .end

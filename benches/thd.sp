@@ -15,6 +15,9 @@ op
 let tmp = v(tcorner)
 set tcorner = "$&tmp"
 echo "temp_c = $tcorner"
+set rn = 50
+source benches/oppoint.ngs
+if $opvalid = 1
 foreach r 0 1
   if $r = 0
     set rn = 50
@@ -31,10 +34,10 @@ foreach r 0 1
   set c = $tcode
   source benches/setcode.ngs
   option temp=$tcorner
-  * ---- 10 Hz, 100 mVpp
-  alter @vsig[sin] = [ 0 0.05 10 ]
+  * ---- 10 Hz, 100 mVpp (the operating point checked with the source at rest)
   op
   source benches/oppoint.ngs
+  alter @vsig[sin] = [ 0 0.05 10 ]
   if opok = 1
     tran 200u 0.4 0.2 200u
     set fsig = 10
@@ -57,6 +60,7 @@ foreach r 0 1
     source benches/thdmeas.ngs
   end
   alter @vsig[sin] = [ 0 0 10 ]
+end
 end
 .endc
 .end

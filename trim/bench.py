@@ -72,6 +72,7 @@ def main():
         if iref is not None:
             print(f"iref_na_at_{temp:g} = {iref:.3f}")
     print(f"runs = {run.count}")
+    run.close()
 
 
 if __name__ == "__main__":

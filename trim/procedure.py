@@ -2,7 +2,7 @@
 
 The notch is the minimum of |H|^2. Near a transmission zero H is close to linear in f, so |H|^2 is a
 parabola in f: the five points around the sampled minimum are fitted by least squares and the vertex is
-the notch. With the bench's 2,000 points a decade (0.115% a step) the fit resolves the notch far below
+the notch. With the bench's 1,000 points a decade (0.23% a step) the fit resolves the notch far below
 the 0.05% budget of architecture section 4 (DR8).
 
 A sweep is refused, with a message naming what is wrong, when it is short, unsorted, not finite, not

@@ -1,10 +1,12 @@
 """Run the filter in ngspice for a command bench (architecture section 5).
 
-Each run is one ngspice process on one thread in the bench's own folder ($SIGNOFF_DIR): the header
-signoff wrote ($SIGNOFF_HEADER: models, corner, seed, vdd), with its temperature set to the run's, the
-cells ($SIGNOFF_NETLIST), and the project's fixture (benches/fixture.inc: 10 kOhm source following vcm,
-PTAT reference on temper, 5 pF load, trim pins, nodesets). The operating point is printed by
-benches/oppoint.ngs and checked (DR6); a fallback to a transient operating point, an ngspice error or a
+One ngspice process on one thread in the bench's own folder ($SIGNOFF_DIR), driven through its pipe
+mode, so that the kit and the circuit are read once for the whole trim: the header signoff wrote
+($SIGNOFF_HEADER: models, corner, seed, vdd, the run's temperature), the cells ($SIGNOFF_NETLIST) and
+the project's fixture (benches/fixture.inc: 10 kOhm source following vcm, PTAT reference on temper,
+5 pF load, trim pins, nodesets). Each sweep sets the code, range and temperature in place, runs the
+operating point and prints it (benches/oppoint.ngs, DR6), then the AC sweep. ngspice's own notice of a
+fallback to a transient operating point, an ngspice error, an operating point out of bounds or a
 missing output raises SimError, and the bench then exits non-zero.
 """
 import os
@@ -17,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
 FALLBACK = "Transient op started"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+MAX_LINES = 200000      # a reply longer than this is a runaway: stop reading
 
 
 class SimError(RuntimeError):
@@ -27,8 +30,8 @@ class Runner:
     def __init__(self):
         try:
             self.dir = os.environ["SIGNOFF_DIR"]
-            self.header = open(os.environ["SIGNOFF_HEADER"]).read()
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            header = open(os.environ["SIGNOFF_HEADER"]).read()
+            netlist = os.environ["SIGNOFF_NETLIST"]
         except KeyError as e:
             raise SimError(f"not run by signoff: {e} is not set") from None
         self.temp = float(os.environ["SIGNOFF_TEMP"])
@@ -39,55 +42,77 @@ class Runner:
             for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
                 f.write(f"osdi {os.path.join(KIT_OSDI, name)}\n")
             f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        deck = os.path.join(self.dir, "trim_filter.sp")
+        with open(deck, "w") as f:
+            f.write(f"wallhum-notch trim bench: the filter at {os.environ.get('SIGNOFF_CORNER', '?')}\n")
+            f.write(header + "\n")
+            f.write(f".include {netlist}\n")
+            f.write(f".include {os.path.join(ROOT, 'benches', 'fixture.inc')}\n.end\n")
+        self.log = open(os.path.join(self.dir, "ngspice_session.log"), "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=self.dir, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     bufsize=1)
+        self.marker = 0
+        reply = self._send("set op_log_checked")
+        errors = [ln for ln in reply if ln.lower().startswith("error")]
+        if errors:
+            raise SimError(f"ngspice could not read the circuit: {errors[0].strip()}")
 
-    def header_at(self, temp):
-        lines = [ln for ln in self.header.splitlines() if not ln.lower().startswith(".temp")]
-        lines.append(f".temp {temp:g}")
-        return "\n".join(lines)
+    def _send(self, commands):
+        """Send commands; return the lines ngspice printed for them."""
+        self.marker += 1
+        mark = f"__wallhum_done_{self.marker}__"
+        self.proc.stdin.write(commands + f"\necho {mark}\n")
+        self.proc.stdin.flush()
+        out = []
+        for _ in range(MAX_LINES):
+            ln = self.proc.stdout.readline()
+            if not ln:
+                raise SimError("ngspice stopped: " + "".join(out[-5:]))
+            self.log.write(ln)
+            if ln.strip() == mark:
+                return out
+            out.append(ln)
+        raise SimError("ngspice reply too long")
 
-    def sweep(self, code, rng, temp, f1, f2, per_decade=2000):
+    def close(self):
+        if self.proc.poll() is None:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            self.proc.wait(timeout=60)
+        self.log.close()
+
+    def sweep(self, code, rng, temp, f1, f2, per_decade=1000):
         """AC sweep of |v(out)| at a code, range and temperature. Returns (freqs, mags, figures)."""
         self.count += 1
+        rn = 50 if rng == 0 else 60
         tag = f"run{self.count:03d}_c{code}_r{rng}_t{temp:g}"
         out = os.path.join(self.dir, tag + ".txt")
-        deck = f"""wallhum-notch trim bench run: code {code}, range {rng}, {temp:g} C
-{self.header_at(temp)}
-.include {self.netlist}
-.include {os.path.join(ROOT, 'benches', 'fixture.inc')}
-.control
-alterparam code = {code}
-alterparam rng = {rng}
-reset
+        pins = "\n".join(f"alter @vt{k}[dc] = {self.vdd if (code >> k) & 1 else 0}" for k in range(5))
+        reply = self._send(f"""echo "# {tag}"
+{pins}
+alter @vrng[dc] = {self.vdd if rng else 0}
+option temp={temp:g}
 op
-set rn = {50 if rng == 0 else 60}
+set rn = {rn}
 source {os.path.join(ROOT, 'benches', 'oppoint.ngs')}
 ac dec {per_decade} {f1:.6g} {f2:.6g}
 let hm = vm(out)
-wrdata {out} hm
-.endc
-.end
-"""
-        path = os.path.join(self.dir, tag + ".sp")
-        with open(path, "w") as f:
-            f.write(deck)
-        r = subprocess.run(["ngspice", "-b", path], cwd=self.dir, capture_output=True, text=True)
-        log = r.stdout + r.stderr
-        with open(os.path.join(self.dir, tag + ".log"), "w") as f:
-            f.write(log)
-        if FALLBACK in log:
+wrdata {out} hm""")
+        text = "".join(reply)
+        if FALLBACK in text:
             raise SimError(f"{tag}: ngspice fell back to a transient operating point (DR6)")
-        errors = [ln for ln in log.splitlines() if ln.lower().startswith("error")]
-        if r.returncode != 0 or errors:
-            raise SimError(f"{tag}: ngspice failed: {(errors or [log[-300:]])[0]}")
+        errors = [ln.strip() for ln in reply if ln.lower().startswith("error")]
+        if errors:
+            raise SimError(f"{tag}: ngspice failed: {errors[0]}")
         figs = {}
-        for ln in log.splitlines():
+        for ln in reply:
             m = FIGURE.match(ln.strip())
             if m:
                 try:
                     figs[m.group(1)] = float(m.group(2))
                 except ValueError:
                     pass
-        rn = 50 if rng == 0 else 60
         if figs.get(f"op_ok_{rn}") != 1.0:
             raise SimError(f"{tag}: operating point not valid (offsets or supply current out of range)")
         if not os.path.exists(out):

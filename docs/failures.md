@@ -1,0 +1,88 @@
+# wallhum-notch: design failures met, with cause and fix
+
+Each entry: what failed, why, and what was changed. Figures name the run that showed them; all are
+from the schematic unless said otherwise.
+
+## OTA (spice/ota.sp)
+
+1. **Diode-degenerated doublet not linear enough.** Cause: at 100 mV and 0 C the pair's normalised
+   input reached 0.7 to 0.85, and a multi-tanh doublet holds 1% of gm only to about 0.6. Fix: a
+   triplet of pairs (outer pairs 11:1, crossed, centre pair 4:4), flat to about 1.1 in theory.
+2. **Ratioed single devices gave the wrong triplet offset.** Cause: in this kit the current per um of
+   width rises about 3x from W = 1 to 20 um at the same L (NMOS; PMOS less), so a drawn 5.5:1 ratio
+   acted like about 10:1. Fix: every ratio is a count of identical unit instances.
+3. **An NMOS input pair did not fit at ss, 1.08 V (DR5).** Cause: with a cascoded tail (NMOS gds/ID is
+   0.4 to 0.9 /V) the input common-mode window was 135 to 185 mV wide. Fix: PMOS pairs, each in its
+   own well at its tail (tails need no cascode, gds/ID about 0.02 /V), behind NMOS source followers
+   that shift the inputs down 0.2 to 0.3 V (the budgeted level shift DR5 allows).
+4. **gm fell to 28 nS at ff.** Cause: the common gates were biased from the ib node, which left the
+   fold nodes at 50 mV; the sinks in triode soaked up signal current. Fix: a separate common-gate bias
+   from a narrow, long diode on top of a unit diode; fold nodes now at 110 to 250 mV.
+5. **The ib copy into the PMOS reference was 30% off and moved with ib.** Cause: the NMOS copy's vds
+   did not match its diode's. Fix: stacked ib diodes, so that the copy's cascode pins its vds.
+6. **A common gate squeezed at ss (-11 mV of headroom).** Cause: body effect in the PMOS mirror's
+   cascode diodes pulled the mirror node low. Fix: those cascodes in their own wells (+42 mV).
+
+7. **One long fold sink ratioed to the L = 10 um reference** carried 8.6 nA at tt and 24 nA at ss, and
+   the fold node went to 0.7 V. Cause: the NMOS threshold moves with L differently at each corner.
+   Fix: the sinks are reference units; the NMOS unit is 1/40 for every copy of ib.
+8. **r_out 3.4 GOhm at ff.** Cause: the fold-node bias came from an NMOS diode stack, which follows
+   the NMOS threshold (125 mV from ss to ff), so at ff the sinks were in triode. Fix: vbn is the VSG of
+   a PMOS diode (0.2/40, own well); the fold node stays at 0.21 / 0.20 / 0.17 V (ss / tt / ff).
+9. **A low-voltage cascode bias for the PMOS output mirror (tried) failed:** with a 4/4 mirror its VSG
+   (about 0.2 V at ff) cannot hold both it and its cascode saturated. Fix: the stacked-diode mirror
+   kept, widened to 12/4; the output cascode now has about 85 mV at out = vcm + 75 mV at ss.
+10. **r_out at ff 9.4 GOhm against about 19 GOhm small-signal.** Cause: drain leakage of the 12 um
+    output cascode at 70 C (gate-edge junction and gate-drain tunnelling, about 20 pA). Fix: cascodes
+    2/4: 15.5 GOhm.
+11. **Tail current per ib 4% high at ff, varying 3% over the ib range.** Cause: the copy's cascode at
+    vds about 1 V has 14 mV less VGS (barrier lowering), which moved the copy's vds off its diode's.
+    Fix: its diode 1.5 times wider, so that its VGS drops by the same amount.
+12. **Tails at 43 mV at ss with the inputs at vcm + 75 mV.** Cause: the follower output sat too high.
+    Fix: follower 0.35/14.
+
+## Conveyors (spice/ccii.sp, spice/zneg.sp, spice/cmult_l.sp)
+
+13. **NMOS current not proportional to W** (W = 6 gave 4.9 times W = 2 at L = 10). Fix: all current
+   ratios by counting identical unit devices.
+14. **The first stage latched with x at 0.11 V.** Cause: the fold current sources were smaller than
+   the tail. Fix: fold sources of 7 units (35 nA) against a 30 nA tail.
+15. **Phase margin 7 deg.** Cause: a triode-PMOS zero resistor with a replica bias came out 10x low (the
+   replica's length did not match). Fix: the zero resistor is two stacked PMOS diodes fed by a small
+   tracking current.
+16. **The zero resistor's sink did not track over corners** (0.24 against 0.44 nA, ss against tt). Fix:
+    a series chain of 22 unit devices.
+17. **At ff the low-threshold NMOS diodes sat at about 20 mV:** the cascode bias and zneg's NMOS mirror
+    collapsed (cascodes at 40 to 50 mV, zn DC current 4 nA, Z output resistance 5.6 GOhm). Fix: two
+    stacked threshold-independent bias generators; zneg rebuilt with no NMOS diode (matched sinks on
+    the conveyor's bias line, the signal through a PMOS mirror).
+18. **0.77 deg loss angle at ff.** Cause: the first stage's NMOS mirror in triode. Fix: a dense,
+    regular-cascode mirror.
+19. **The first stage's cascode in triode at ff.** Cause: its output sat too close to the cascode.
+    Fix: a denser output-stage driver; its cost is the K2 follower bandwidth at ff (see
+    signoff/pending).
+20. **46 deg of phase margin.** Cause: 56 fF at the driver gate and the zero-resistor node put a pole
+    near 10 kHz. Fix: a smaller driver and minimum-size resistor diodes.
+21. **Loss angle 0.39 deg after a script slip** made the compensation capacitor about 23 mm on a side.
+    Fix: corrected, and the run checked against the draft.
+
+## Benches and simulation
+
+22. **The DR6 fault was not caught by node offsets alone.** Cause: with ngspice's fallback to a
+    transient operating point (planted by tests/faults/op_fallback.patch) the ladder's nodes still
+    sat within 0.06 mV of vcm, while the OTAs' wells and tails were 0.4 V from rest; the AC response
+    was nonsense (ripple 48 dB) and the operating-point check passed it. Fix: benches/oppoint.ngs also
+    runs a 2 ms transient from the operating point and requires the ladder's nodes to move by less than
+    0.05 mV and the supply current by less than 0.1% (the fallback moved them by 0.6 mV and 43%; a true
+    operating point by 0.001 mV and 0.0002%).
+23. **Every operating point of the transistor filter cost 7 to 9 s** (dynamic gmin stepping; Newton
+    alone does not converge from the bench's nodesets even with 2,000 iterations), and the first ac
+    bench re-read the circuit for every trim step: 5 min 40 s for one corner with eleven real OTAs.
+    Fix: trim pins and range altered in place, no re-reading; the in-deck trim follows the current law
+    from code 16 to the bracketing neighbours; fewer AC points (2 min 16 s at ss). Initial guesses
+    inside each block's subcircuit (nodesets at its inner nodes) let Newton converge directly (9.2 s to
+    3.7 s for one operating point, the 2.5 s of reading the kit included).
+24. **ngspice control-language traps met here:** a vector made by `let` belongs to the plot of the last
+    analysis and is gone after the next one (state now lives in shell variables); `<` in a `let` is
+    read as input redirection (`lt` used); `reset` restores `.temp` (trim steps set `option temp=27`
+    after any re-read); a variable name runs on through underscores (`{$rn}_db`).
