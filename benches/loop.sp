@@ -19,7 +19,6 @@ foreach r 0 1
     set rn = 60
     alter @vrng[dc] = $vddv
   end
-  op
   source benches/oppoint.ngs
   if opok = 1
     set lp = v.xf.xk1.vlb

@@ -17,7 +17,6 @@ foreach r 0 1
     set rn = 60
     alter @vrng[dc] = $vddv
   end
-  op
   source benches/oppoint.ngs
   if opok = 1
     noise v(out) vsig dec 50 0.5 100 1

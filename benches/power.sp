@@ -7,7 +7,6 @@ wallhum-notch power bench: supply power in the 60 Hz range, the 100 nA reference
 let tmp = @vdd[dc]
 set vddv = "$&tmp"
 alter @vrng[dc] = $vddv
-op
 set rn = 60
 source benches/oppoint.ngs
 if opok = 1

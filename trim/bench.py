@@ -56,11 +56,16 @@ def main():
         rn = int(target)
 
         def notch_at(code, temp):
-            f, m, op = run.sweep(code, rng, temp, WINDOW[0] * target, WINDOW[1] * target)
-            irefs[temp] = op.get(f"op_iref_na_{rn}")
+            f, m = run.sweep(code, rng, temp, WINDOW[0] * target, WINDOW[1] * target)
             return find_notch(f, m)[0]
 
         figs, res = range_figures(notch_at, target, run.temp)
+        # the operating points the printed figures rest on: the code picked, at 27 C and at the run's
+        for temp in sorted({TRIM_TEMP, run.temp}):
+            op = run.check_op(res["code"], rng, temp)
+            irefs[temp] = op.get(f"op_iref_na_{rn}")
+        if 16 in res["candidates"] and res["candidates"][16] is not None:
+            figs[f"notch16_{rn}_hz"] = res["candidates"][16]
         for c, why in res["dropped"].items():
             print(f"# {rn} Hz range: code {c} dropped: {why}")
         for c in (0, 31):

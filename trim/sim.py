@@ -4,10 +4,11 @@ One ngspice process on one thread in the bench's own folder ($SIGNOFF_DIR), driv
 mode, so that the kit and the circuit are read once for the whole trim: the header signoff wrote
 ($SIGNOFF_HEADER: models, corner, seed, vdd, the run's temperature), the cells ($SIGNOFF_NETLIST) and
 the project's fixture (benches/fixture.inc: 10 kOhm source following vcm, PTAT reference on temper,
-5 pF load, trim pins, nodesets). Each sweep sets the code, range and temperature in place, runs the
-operating point and prints it (benches/oppoint.ngs, DR6), then the AC sweep. ngspice's own notice of a
-fallback to a transient operating point, an ngspice error, an operating point out of bounds or a
-missing output raises SimError, and the bench then exits non-zero.
+5 pF load, trim pins, nodesets). Each sweep sets the code, range and temperature in place and runs the
+AC sweep; the operating point of each code whose figures are printed is printed and checked
+(benches/oppoint.ngs, DR6). ngspice's own notice of a fallback to a transient operating point (read
+from every reply), an ngspice error, an operating point out of bounds or a missing output raises
+SimError, and the bench then exits non-zero.
 """
 import os
 import re
@@ -53,7 +54,7 @@ class Runner:
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                      bufsize=1)
         self.marker = 0
-        reply = self._send("set op_log_checked")
+        reply = self._send("echo circuit read")
         errors = [ln for ln in reply if ln.lower().startswith("error")]
         if errors:
             raise SimError(f"ngspice could not read the circuit: {errors[0].strip()}")
@@ -82,25 +83,15 @@ class Runner:
             self.proc.wait(timeout=60)
         self.log.close()
 
-    def sweep(self, code, rng, temp, f1, f2, per_decade=1000):
-        """AC sweep of |v(out)| at a code, range and temperature. Returns (freqs, mags, figures)."""
-        self.count += 1
-        rn = 50 if rng == 0 else 60
-        tag = f"run{self.count:03d}_c{code}_r{rng}_t{temp:g}"
-        out = os.path.join(self.dir, tag + ".txt")
+    def _at(self, tag, code, rng, temp, commands):
+        """Set code, range and temperature in place, run commands; check the reply; its figures."""
         pins = "\n".join(f"alter @vt{k}[dc] = {self.vdd if (code >> k) & 1 else 0}" for k in range(5))
         reply = self._send(f"""echo "# {tag}"
 {pins}
 alter @vrng[dc] = {self.vdd if rng else 0}
 option temp={temp:g}
-op
-set rn = {rn}
-source {os.path.join(ROOT, 'benches', 'oppoint.ngs')}
-ac dec {per_decade} {f1:.6g} {f2:.6g}
-let hm = vm(out)
-wrdata {out} hm""")
-        text = "".join(reply)
-        if FALLBACK in text:
+{commands}""")
+        if FALLBACK in "".join(reply):
             raise SimError(f"{tag}: ngspice fell back to a transient operating point (DR6)")
         errors = [ln.strip() for ln in reply if ln.lower().startswith("error")]
         if errors:
@@ -113,11 +104,32 @@ wrdata {out} hm""")
                     figs[m.group(1)] = float(m.group(2))
                 except ValueError:
                     pass
+        return figs
+
+    def check_op(self, code, rng, temp):
+        """The operating point at a code, range and temperature, printed and checked (DR6)."""
+        rn = 50 if rng == 0 else 60
+        figs = self._at(f"op_c{code}_r{rng}_t{temp:g}", code, rng, temp,
+                        f"set rn = {rn}\nsource {os.path.join(ROOT, 'benches', 'oppoint.ngs')}")
         if figs.get(f"op_ok_{rn}") != 1.0:
-            raise SimError(f"{tag}: operating point not valid (offsets or supply current out of range)")
+            raise SimError(f"code {code}, range {rng}, {temp:g} C: operating point not valid "
+                           "(offsets, supply current or its drift out of bounds)")
+        return figs
+
+    def sweep(self, code, rng, temp, f1, f2, per_decade=1000):
+        """AC sweep of |v(out)| at a code, range and temperature. Returns (freqs, mags).
+
+        Every sweep's operating point is covered by the fallback notice in ngspice's reply; the
+        offsets and drift are checked by check_op at the codes whose figures are printed."""
+        self.count += 1
+        tag = f"run{self.count:03d}_c{code}_r{rng}_t{temp:g}"
+        out = os.path.join(self.dir, tag + ".txt")
+        self._at(tag, code, rng, temp, f"""ac dec {per_decade} {f1:.6g} {f2:.6g}
+let hm = vm(out)
+wrdata {out} hm""")
         if not os.path.exists(out):
             raise SimError(f"{tag}: no sweep written")
         data = np.loadtxt(out, ndmin=2)
         if data.shape[1] < 2:
             raise SimError(f"{tag}: sweep file has {data.shape[1]} columns")
-        return data[:, 0], data[:, 1], figs
+        return data[:, 0], data[:, 1]

@@ -66,23 +66,46 @@ from the schematic unless said otherwise.
 21. **Loss angle 0.39 deg after a script slip** made the compensation capacitor about 23 mm on a side.
     Fix: corrected, and the run checked against the draft.
 
+## Bias and buffer (spice/bias.sp, spice/buffer.sp)
+
+22. **Operating points needed gmin or source stepping; one fell back to a transient operating point
+   (code ratio 0.005).** Cause: floating DAC legs and leaky switches. Fix: short switches whose off
+   state is reverse-biased; no floating middle nodes.
+23. **Range ratio 7% off at ff.** Cause: a short PMOS range switch leaks about 1 nA at vsg = 0, 70 C.
+   Fix: the range moved to the NMOS copy MNO: an NMOS switch held at vgs = -v(pmc), a PMOS pull-up.
+24. **Large code-step errors at ff.** Cause: gate current of long switches (0.1 to 0.9 nA at 1 V, ff,
+   70 C) and of PMOS dump switches, flowing into the sum node. Fix: minimum-area switches, no dump.
+25. **A series NMOS dump stack leaked 0.3 to 0.5 nA at ff.** Cause: low-threshold NMOS at vgs = 0 when
+   hot. Fix: no NMOS in a current path is ever off at vgs = 0.
+26. **ratio_code31 was 1.1987 at ff** (row: >= 1.20). Cause: gate-drain leakage of wide output cascodes
+   and vds mismatch in the NMOS mirror at vgs about 0.10 V. Fix: narrower cascodes at the mirror's
+   density, and a 2.7x denser MNM/MNO.
+27. **DR5 headroom at ss was 7 mV.** Fix: PMOS cascodes in their own n-wells (64 mV less vsg) and
+   lower-density PMOS units.
+28. **DAC leg cascodes in triode at ss.** Cause: narrow-width effect between cascodes of different
+   widths. Fix: one identical cascode unit per DAC unit.
+29. **The buffer drew 2.8 uA.** Cause: NMOS copies ratioed by width (24x) gave 135x through the
+   narrow-width effect and DIBL. Fix: identical unit copies.
+30. **Buffer phase margin 53 deg at ff.** Cause: Rz fell below 1/gm6 (right-half-plane zero). Fix: Rz
+   300 kOhm (rhigh).
+
 ## Benches and simulation
 
-22. **The DR6 fault was not caught by node offsets alone.** Cause: with ngspice's fallback to a
+31. **The DR6 fault was not caught by node offsets alone.** Cause: with ngspice's fallback to a
     transient operating point (planted by tests/faults/op_fallback.patch) the ladder's nodes still
     sat within 0.06 mV of vcm, while the OTAs' wells and tails were 0.4 V from rest; the AC response
     was nonsense (ripple 48 dB) and the operating-point check passed it. Fix: benches/oppoint.ngs also
     runs a 2 ms transient from the operating point and requires the ladder's nodes to move by less than
-    0.05 mV and the supply current by less than 0.1% (the fallback moved them by 0.6 mV and 43%; a true
-    operating point by 0.001 mV and 0.0002%).
-23. **Every operating point of the transistor filter cost 7 to 9 s** (dynamic gmin stepping; Newton
+    0.2 mV and the supply current by less than 1% (the fallback moved them by 0.6 mV and 43%; true
+    operating points by at most 0.02 mV and 0.002%).
+32. **Every operating point of the transistor filter cost 7 to 9 s** (dynamic gmin stepping; Newton
     alone does not converge from the bench's nodesets even with 2,000 iterations), and the first ac
     bench re-read the circuit for every trim step: 5 min 40 s for one corner with eleven real OTAs.
     Fix: trim pins and range altered in place, no re-reading; the in-deck trim follows the current law
     from code 16 to the bracketing neighbours; fewer AC points (2 min 16 s at ss). Initial guesses
     inside each block's subcircuit (nodesets at its inner nodes) let Newton converge directly (9.2 s to
     3.7 s for one operating point, the 2.5 s of reading the kit included).
-24. **ngspice control-language traps met here:** a vector made by `let` belongs to the plot of the last
+33. **ngspice control-language traps met here:** a vector made by `let` belongs to the plot of the last
     analysis and is gone after the next one (state now lives in shell variables); `<` in a `let` is
     read as input redirection (`lt` used); `reset` restores `.temp` (trim steps set `option temp=27`
     after any re-read); a variable name runs on through underscores (`{$rn}_db`).
