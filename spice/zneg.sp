@@ -180,19 +180,7 @@ XNX102 pd cn2 mX10 vss sg13_lv_nmos w=8u l=1u
 XNY100 nY10 nb vss vss sg13_lv_nmos w=1u l=40u
 XNY101 mY10 cn1 nY10 vss sg13_lv_nmos w=8u l=1u
 XNY102 zn cn2 mY10 vss sg13_lv_nmos w=8u l=1u
-* operating-point initial guesses for Newton (inner nodes at tt, as offsets from the rail or vdd/2
-* they sit near; written by sizing/nodesets.py from the filter's tt operating point): without them
-* the filter's operating point needs gmin stepping. They do not change the operating point found.
-.nodeset v(mc1)={vdd/2-0.253} v(mc10)={vdd/2-0.253} v(mc11)={vdd/2-0.253} v(mc2)={vdd/2-0.253} v(mc3)={vdd/2-0.253} v(mc4)={vdd/2-0.253} v(mc5)={vdd/2-0.253} v(mc6)={vdd/2-0.253}
-+ v(mc7)={vdd/2-0.253} v(mc8)={vdd/2-0.253} v(mc9)={vdd/2-0.253} v(mx1)={vdd/2-0.245} v(mx10)={vdd/2-0.245} v(mx2)={vdd/2-0.245} v(mx3)={vdd/2-0.245} v(mx4)={vdd/2-0.245}
-+ v(mx5)={vdd/2-0.245} v(mx6)={vdd/2-0.245} v(mx7)={vdd/2-0.245} v(mx8)={vdd/2-0.245} v(mx9)={vdd/2-0.245} v(my1)={vdd/2-0.253} v(my10)={vdd/2-0.253} v(my2)={vdd/2-0.253}
-+ v(my3)={vdd/2-0.253} v(my4)={vdd/2-0.253} v(my5)={vdd/2-0.253} v(my6)={vdd/2-0.253} v(my7)={vdd/2-0.253} v(my8)={vdd/2-0.253} v(my9)={vdd/2-0.253} v(nc1)=0.170
-+ v(nc10)=0.170 v(nc11)=0.170 v(nc2)=0.170 v(nc3)=0.170 v(nc4)=0.170 v(nc5)=0.170 v(nc6)=0.170 v(nc7)=0.170
-+ v(nc8)=0.170 v(nc9)=0.170 v(nx1)=0.178 v(nx10)=0.178 v(nx2)=0.178 v(nx3)=0.178 v(nx4)=0.178 v(nx5)=0.178
-+ v(nx6)=0.178 v(nx7)=0.178 v(nx8)=0.178 v(nx9)=0.178 v(ny1)=0.177 v(ny10)=0.177 v(ny2)=0.177 v(ny3)=0.177
-+ v(ny4)=0.177 v(ny5)=0.177 v(ny6)=0.177 v(ny7)=0.177 v(ny8)=0.177 v(ny9)=0.177 v(pc1)={vdd-0.237} v(pc10)={vdd-0.237}
-+ v(pc11)={vdd-0.237} v(pc2)={vdd-0.237} v(pc3)={vdd-0.237} v(pc4)={vdd-0.237} v(pc5)={vdd-0.237} v(pc6)={vdd-0.237} v(pc7)={vdd-0.237} v(pc8)={vdd-0.237}
-+ v(pc9)={vdd-0.237} v(pd)={vdd/2+0.291} v(pi1)={vdd-0.217} v(pi10)={vdd-0.217} v(pi11)={vdd-0.217} v(pi2)={vdd-0.217} v(pi3)={vdd-0.217} v(pi4)={vdd-0.217}
-+ v(pi5)={vdd-0.217} v(pi6)={vdd-0.217} v(pi7)={vdd-0.217} v(pi8)={vdd-0.217} v(pi9)={vdd-0.217} v(po1)={vdd-0.218} v(po10)={vdd-0.218} v(po11)={vdd-0.218}
-+ v(po2)={vdd-0.218} v(po3)={vdd-0.218} v(po4)={vdd-0.218} v(po5)={vdd-0.218} v(po6)={vdd-0.218} v(po7)={vdd-0.218} v(po8)={vdd-0.218} v(po9)={vdd-0.218}
+* No operating-point initial guesses here, unlike the other blocks: guesses at the X-sink stack nodes
+* (mx1..mx10) taken at tt left the matrix singular at ss, 1.08 V (code 23) and the filter's
+* operating point fell back to a transient one (docs/failures.md); without them it converges.
 .ends zneg

@@ -98,14 +98,20 @@ from the schematic unless said otherwise.
     runs a 2 ms transient from the operating point and requires the ladder's nodes to move by less than
     0.2 mV and the supply current by less than 1% (the fallback moved them by 0.6 mV and 43%; true
     operating points by at most 0.02 mV and 0.002%).
-32. **Every operating point of the transistor filter cost 7 to 9 s** (dynamic gmin stepping; Newton
+32. **Every operating point of the transistor filter cost 7 to 42 s** (dynamic gmin stepping: Newton
     alone does not converge from the bench's nodesets even with 2,000 iterations), and the first ac
     bench re-read the circuit for every trim step: 5 min 40 s for one corner with eleven real OTAs.
-    Fix: trim pins and range altered in place, no re-reading; the in-deck trim follows the current law
-    from code 16 to the bracketing neighbours; fewer AC points (2 min 16 s at ss). Initial guesses
-    inside each block's subcircuit (nodesets at its inner nodes) let Newton converge directly (9.2 s to
-    3.7 s for one operating point, the 2.5 s of reading the kit included).
+    Fix: trim pins and range altered in place, never re-read; the in-deck trim follows the current law
+    from code 16 to the bracketing neighbours and seeds the 60 Hz range with the 50 Hz code; fewer AC
+    points; the trim bench drives one ngspice session through its pipe. Initial guesses inside each
+    block (nodesets at its inner nodes, sizing/nodesets.py) let Newton converge directly: 42 s to 12 s
+    for one operating point of the whole filter. What is left is the devices: about 2,500 PSP
+    instances at 170 ms an iteration (59 iterations an operating point).
 33. **ngspice control-language traps met here:** a vector made by `let` belongs to the plot of the last
     analysis and is gone after the next one (state now lives in shell variables); `<` in a `let` is
-    read as input redirection (`lt` used); `reset` restores `.temp` (trim steps set `option temp=27`
-    after any re-read); a variable name runs on through underscores (`{$rn}_db`).
+    read as input redirection (`lt` used); `reset` restores `.temp`; a variable name runs on through
+    underscores (`{$rn}_db`); `alter @$lp[...]` does not substitute (`@{$lp}` does).
+34. **The in-deck trim ran at the corner's temperature, not at 27 C** (ss picked code 31 on ideal
+    blocks, where 23 was right). Cause: in ngspice 45 an `option temp=` inside a sourced script run
+    from within a control block (if, foreach) does not take effect; at the calling level it does. Fix:
+    the decks set the temperature around `source benches/trim27.ngs`; the scripts set none.
