@@ -6,7 +6,6 @@ response_50.txt and response_60.txt (gain in dB against frequency, at the code t
 and run.log (the figures printed). The title names the run and says the curves are the schematic's.
 """
 import os
-import re
 import sys
 
 import matplotlib
@@ -14,22 +13,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-
-def figures(log):
-    out = {}
-    for ln in open(log):
-        m = re.match(r"^(\w+) = (\S+)$", ln.strip())
-        if m:
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return out
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from trim.sim import parse_figures  # noqa: E402
 
 
 def main():
     run, png = sys.argv[1], sys.argv[2]
-    figs = figures(os.path.join(run, "run.log"))
+    figs = parse_figures(open(os.path.join(run, "run.log")))
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for rn, col in ((50, "tab:blue"), (60, "tab:red")):
         path = os.path.join(run, f"response_{rn}.txt")

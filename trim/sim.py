@@ -27,6 +27,19 @@ class SimError(RuntimeError):
     pass
 
 
+def parse_figures(lines):
+    """The `name = number` lines ngspice printed (echo, meas), as a dict; other lines are skipped."""
+    figs = {}
+    for ln in lines:
+        m = FIGURE.match(ln.strip())
+        if m:
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return figs
+
+
 class Runner:
     def __init__(self):
         try:
@@ -96,15 +109,7 @@ option temp={temp:g}
         errors = [ln.strip() for ln in reply if ln.lower().startswith("error")]
         if errors:
             raise SimError(f"{tag}: ngspice failed: {errors[0]}")
-        figs = {}
-        for ln in reply:
-            m = FIGURE.match(ln.strip())
-            if m:
-                try:
-                    figs[m.group(1)] = float(m.group(2))
-                except ValueError:
-                    pass
-        return figs
+        return parse_figures(reply)
 
     def check_op(self, code, rng, temp):
         """The operating point at a code, range and temperature, printed and checked (DR6)."""
