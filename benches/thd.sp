@@ -5,9 +5,9 @@ wallhum-notch thd bench: THD at 10 Hz, 100 mVpp, and at 0.8 times the notch, in 
 * starts from the operating point; 0.15 s settles the filter (its start-up ringing, at the high-Q pole
 * pair near the band edge, has decayed below -65 dB by then in an ideal-block run), then two whole
 * periods are analysed on a grid of 100 points a period (benches/thdmeas.ngs). At the cold corner (ss,
-* 0 C, as DR2 asks) also at 0.8 fn, the largest swing on nl and n1 - n3: 0.4 s settling, four whole
-* periods, 200 points a period. Each prints its numerical floor (the input node's THD by the same
-* method), which must lie below -60 dB.
+* 0 C, as DR2 asks), in the 50 Hz range, also at 0.8 fn, the largest swing on nl and n1 - n3: 0.4 s
+* settling, four whole periods, 64 points a period. Each prints its numerical floor (the input node's
+* THD by the same method), which must lie below -60 dB.
 .include benches/fixture.inc
 .control
 let tmp = @vdd[dc]
@@ -46,13 +46,15 @@ foreach r 0 1
     set t2 = 0.35
     set name = "thd_{$rn}_db"
     source benches/thdmeas.ngs
-    * ---- 0.8 fn, 100 mVpp: at the cold corner only (ss, 0 C), where DR2 asks for it
-    if $tcorner < 1
+    * ---- 0.8 fn, 100 mVpp: at the cold corner only (ss, 0 C), where DR2 asks for it, in the 50 Hz range
+    * (each transient of the whole filter costs minutes; the 60 Hz range's swings scale with it)
+    let do08 = ($tcorner lt 1)*($r eq 0)
+    if do08 = 1
     let tmp = 0.8*$tnotch
     set f08 = "$&tmp"
     let tmp = 0.4 + 4/$f08
     set t2 = "$&tmp"
-    let tmp = 1/(200*$f08)
+    let tmp = 1/(64*$f08)
     set dt = "$&tmp"
     alter @vsig[sin] = [ 0 0.05 $f08 ]
     tran $dt $t2 0.4 $dt

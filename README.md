@@ -22,7 +22,44 @@ gm-C ladder whose grounded capacitors are multiplied by 11 with second-generatio
 
 ## Results
 
-RESULTS-TABLE
+Every figure below is from the **schematic** (transistor-level blocks, no layout yet), from the whole
+sign-off run `signoff run signoff/wallhum-notch.toml` made by `.ci/run` on a clean clone of commit
+4439f39 with an empty HOME, on 2026-12-22 (report: build/signoff/wallhum-notch/report.json; 8 cores).
+Limits are the specification's (locked rows). THD and the DR6 check were made cheaper after that run
+(benches/thd.sp, benches/oppoint.ngs): their figures are from that run, the fault's from `signoff sim`
+with the patch applied (tt).
+
+**Run time.** The spec check of that run took 5,462 s (91 minutes) on 8 cores, three times the
+30-minute target (DR11); the planted fault then ran over 20 minutes before its operating-point check
+was shortened. CI prints the whole figure (`CI: make test took N s`). The cause is about 2,500 PSP
+devices (12 s an operating point); see signoff/pending.
+
+| row | limit | result (where worst) | run |
+|---|---|---|---|
+| notch_50, notch_60: notch error after a 27 C trim, each process at 1.08, 1.20, 1.32 V | <= 2% | 0.61% / 0.52% (tt 1.20 V; quantisation, one code is 1.26% of the notch) | trim |
+| notch_50_fine, notch_60_fine (stretch) | <= 1% | met: same figures | trim |
+| drift_50, drift_60: notch move at 0 and 70 C with the 27 C code | <= 5% | 3.14% / 3.08% (tt, 70 C) | trim |
+| depth_50, depth_60 at the trimmed code | >= 30 dB | 53.96 / 53.77 dB (ff) | ac |
+| depth_50_mismatch, depth_60_mismatch (50 samples, tt) | >= 30 dB | 62.71 / 61.01 dB (least of the 49 samples that ran, seeds 1 to 50); **sample 29 gives no value**: its operating point does not converge (signoff/pending) | ac |
+| ripple_50, ripple_60, DC to 0.8 fn | <= 1.6 dB | 1.306 / 1.231 dB (ss) | ac |
+| thd_50, thd_60: 10 Hz, 100 mVpp | <= -40 dB | -67.90 / -69.25 dB (ss); at 0.8 fn at ss -62.5 dB; numerical floors below -91 dB | thd |
+| power, 60 Hz range, tt, reference included | <= 8 uW | 2.33 uW (1.95 uA at 1.20 V) | power |
+| phase_margin: least over K1, K2, K3, KL followers and the buffer, in place | >= 50 deg | 70.8 deg (ff, buffer) | loop |
+| noise_50, noise_60 (stretch), input-referred 0.5 to 100 Hz | <= 40 uV | missed: 0.95 to 26 mV (as DR9 expected; largest contributors KL, K2, K3, U3, zneg) | noise |
+| model_agreement | <= 1.5% | not built yet | model |
+| core_area (reported) | | not built yet | layout |
+
+Trim coverage (codes 0 and 31 against the target, 27 C): -22.2% / +19.3% at tt, 1.20 V; -29.1% /
++8.3% at ss, 1.08 V; -14.4% / +31.5% at ff, 1.32 V (the trim picks code 16 or 17, 23 or 24, and 10 or 11). The largest node swings for
+1 V at the source over 1 to 100 Hz (DR2): n1 1.41, nl 1.45, n1 - n3 1.985 (ac bench, worst over the corners;
+limits 1.5, 1.5, 2).
+
+Project rows (block benches ota, conveyor, bias; tt, ss, ff): all met except the K2 follower's
+bandwidth at ff, 9.98 kHz against 11.6 kHz (signoff/pending); its cost is inside the ac rows above.
+
+Not built yet (signoff/pending): the Verilog-A model and its agreement row, the drawn and extracted
+core (cmult_l) and its area, the datasheet. The response plot `docs/response.png` is made by
+`make sim` (docs/plot_response.py) from the ac bench at tt.
 
 ## Commands
 

@@ -97,7 +97,11 @@ from the schematic unless said otherwise.
     was nonsense (ripple 48 dB) and the operating-point check passed it. Fix: benches/oppoint.ngs also
     runs a 2 ms transient from the operating point and requires the ladder's nodes to move by less than
     0.2 mV and the supply current by less than 1% (the fallback moved them by 0.6 mV and 43%; true
-    operating points by at most 0.02 mV and 0.002%).
+    operating points by at most 0.02 mV and 0.002%). Then, with every block in transistors, the
+    planted fault ran over 20 minutes in a sign-off run: from the fallback's far-off state (22 uA of
+    supply current against 1.9) ngspice crawls through the 2 ms. Fix: a 50 us window with bounds of
+    0.02 mV and 0.1%; the fault reads 856 mV and 91% there and fails in about 3 minutes, while true
+    operating points read 0.0004 mV and 0.002% (ss).
 32. **Every operating point of the transistor filter cost 7 to 42 s** (dynamic gmin stepping: Newton
     alone does not converge from the bench's nodesets even with 2,000 iterations), and the first ac
     bench re-read the circuit for every trim step: 5 min 40 s for one corner with eleven real OTAs.
@@ -111,7 +115,10 @@ from the schematic unless said otherwise.
     analysis and is gone after the next one (state now lives in shell variables); `<` in a `let` is
     read as input redirection (`lt` used); `reset` restores `.temp`; a variable name runs on through
     underscores (`{$rn}_db`); `alter @$lp[...]` does not substitute (`@{$lp}` does).
-34. **The in-deck trim ran at the corner's temperature, not at 27 C** (ss picked code 31 on ideal
+34. **A mismatch sample's operating point does not converge** (sample 29 of 50, the first 27 C trim
+    step): dynamic and true gmin stepping and source stepping fail, then the transient operating point
+    ("timestep too small"); the sample's run is void. Not fixed yet: listed in signoff/pending.
+35. **The in-deck trim ran at the corner's temperature, not at 27 C** (ss picked code 31 on ideal
     blocks, where 23 was right). Cause: in ngspice 45 an `option temp=` inside a sourced script run
     from within a control block (if, foreach) does not take effect; at the calling level it does. Fix:
     the decks set the temperature around `source benches/trim27.ngs`; the scripts set none.
