@@ -8,8 +8,10 @@ held and the notch measured again there (drift). Prints, for rn = 50 and 60:
   code_rn, notch27_rn_hz, quant_rn_pct (signed error at 27 C: quantisation and measurement),
   notch_rn_err_pct (its magnitude: the notch rows are within +/- 2%, second review case 1),
   cover_rn_low_pct, cover_rn_high_pct (signed, codes 0 and 31 against the target),
+  notch16_rn_hz (code 16 at 27 C, when the search measured it),
   and at a run away from 27 C: notch_t_rn_hz, drift_signed_rn_pct, drift_rn_pct (magnitude);
-and temp_c, iref_na (the temperature and reference current simulated, DR4), runs (AC runs used).
+and temp_c, iref_na_at_<T> (the reference current simulated at each temperature, DR4), runs (AC
+sweeps used). The operating point of the code picked is printed and checked at each temperature.
 A code whose sweep does not bracket its notch is dropped and named; any failed simulation, invalid
 operating point or fallback to a transient operating point exits non-zero.
 """

@@ -14,7 +14,7 @@ showed, with the run), *not built yet* (the part comes in a later issue; its row
 | DR4 | notch rows measured at 0 and 70 C carried the drift | trim bench: notch rows at 27 C (where the trim is made), drift rows at 0 and 70 C with the 27 C code; it prints temp_c and iref_na_at_T, and splits quant_*_pct (27 C) from drift_signed_*_pct | covered; met (CI run, trim): notch error at most 0.61% at 27 C over every process and supply; drift at most 3.14% (tt, 70 C); iref simulated 91.0 / 100.0 / 114.3 nA at 0 / 27 / 70 C. The 1.1% drift target of the architecture is not reached (3.1%); the row (5%) is |
 | DR5 | no common mode fits a stacked degenerated pair at ss, 1.08 V, 0 C | each block file's header carries its stack table at ss, 1.08 V, 0 C, code 31, 60 Hz range; run ota (ota_headroom row, vds - vdsat >= 50 mV; ota_gm_cm row over vcm +/-75 mV) | covered; ota_headroom met at ss (61 mV, helper run); each block header has its ss stack table; the conveyor stack leaves vcm a window of about vdd/2 +/-10 mV at ss (the OTA likewise): vcm = vdd/2 from bias |
 | DR6 | silent fallback to a transient operating point | every filter deck prints its operating point (benches/oppoint.ngs) and prints no figure that relies on it unless it is valid; the trim bench exits non-zero on "Transient op started"; fault tests/faults/op_fallback.patch must fail spec:depth_50 | covered; caught: with the planted fault (tests/faults/op_fallback.patch) the ac deck at tt printed op_ok 0 (supply current 22 uA, moving 91% in 50 us) and no depth (signoff sim ac, tt, after the window change); it is part of every sign-off run (faults check) |
-| DR7 | loss at nl over budget; Z standing current against offsets | conveyor run: loss_deg (K1/K3/KL loss angle, conv_loss row), zrout_gohm; ota_rout row; the ac bench's mismatch samples print every node's offset (op_*_mv) | covered; met: loss angle 0.027 / 0.030 / 0.081 deg at 75 Hz (conveyor bench, tt/ss/ff); OTA r_out 20 / 19 / 15.5 GOhm; Z r_out 78 / 139 / 12.8 GOhm; the mismatch samples print every node offset (largest 22 mV of any node or x - y over the samples run so far); a row bounding them is not built yet (signoff/pending) |
+| DR7 | loss at nl over budget; Z standing current against offsets | conveyor run: loss_deg (K1/K3/KL loss angle, conv_loss row), zrout_gohm; ota_rout row; the ac bench's mismatch samples print every node's offset (op_*_mv) | covered; met: loss angle 0.027 / 0.030 / 0.081 deg at 75 Hz (conveyor bench, tt/ss/ff); OTA r_out 20 / 19 / 15.5 GOhm; Z r_out 78 / 139 / 12.8 GOhm; the mismatch samples print every node offset (largest 22 mV of any node or x - y over the 50 samples of the clean-clone run of 4439f39); a row bounding them is not built yet (signoff/pending) |
 | DR8 | trim span short of +20%; notch fit too coarse; one bad sweep aborts a trim | bias: I_lsb (58 + code), range x6/5 on I_lsb; bias run (bias_low, bias_high, bias_range rows; ratio_c<code>_r<rng> for all 32 codes in both ranges); trim/procedure.py fits |H|^2 (tests: known notch within 0.05%, edge minimum, truncated, garbled, unbracketed code dropped); cover_* rows | covered; met (bias bench, tt/ss/ff): code 0 ratio 0.782 / 0.782 / 0.789, code 31 ratio 1.2024 / 1.2029 / 1.2010, range error 0.07 / 0.004 / 0.24%; trim tests pass (tests/test_trim.py) |
 | DR9 | noise budget ignored the notch in input referral | noise run prints noise_*_uvrms and the five largest contributors by block (benches/noise_top.py); the 40 uV stretch row is expected to be missed | covered; the noise run prints the figure and the five largest contributors (KL, K2, K3, U3, zneg at tt); stretch row missed as expected: 1.9 / 1.2 mV at tt, 0.95 to 26 mV over the corners (CI run, code 16) |
 | DR10 | "every feedback loop" includes the ladder's own loops | loop run breaks each amplifier loop at its probe vlb (K1, K2, K3, KL, buffer; bias has none) and lists each margin; the ladder's loops are judged by the response rows | covered; met (CI run): least margin 83.1 / 97.0 / 70.8 deg (tt/ss/ff; the buffer at ff); conveyors in place 96.9 to 157 deg; the K2 loop also crosses near the notch through the ladder (pm_ladder_k2, 41 to 46 deg), printed apart as DR10 says |
