@@ -1,32 +1,41 @@
 # wallhum-notch: third-order elliptic gm-C low-pass with a trimmed 50/60 Hz notch (IHP SG13G2)
-#   make sim      the main job: the filter at typical, both ranges; notch, depth, ripple, gain, power;
-#                 writes docs/response.png
+#   make sim      the main job: the filter at typical, both ranges; writes doc/response.png
 #   make test     the trim procedure's tests, then the whole sign-off run
 #   make tables   regenerate the gm/ID tables (sizing/tables/) from ngspice
 #   make cases    regenerate the trim tests' inputs (tests/cases/)
 CONFIG := signoff/wallhum-notch.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+# the benches' scripts (python3 trim/bench.py, benches/noise_top.py) run in the project's environment
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff tables cases clean
+.PHONY: sim test pytest signoff tables cases crossings clean
 
-sim:
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $(PYTHON)
+
+sim: $(PYTHON)
 	mkdir -p build
 	signoff sim $(CONFIG) ac --corner tt --samples 0 | tee build/sim_ac.log
 	signoff sim $(CONFIG) power --corner tt | tee build/sim_power.log
-	$(PYTHON) docs/plot_response.py build/signoff/wallhum-notch.sim.ac/spec/ac/tt docs/response.png
+	$(PYTHON) doc/plot_response.py build/signoff/wallhum-notch.sim.ac/spec/ac/tt doc/response.png
 
 test: pytest signoff
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(PYTHON)
 	signoff run $(CONFIG)
 
-tables:
+tables: $(PYTHON)
 	$(PYTHON) sizing/gmid.py
 
-cases:
+cases: $(PYTHON)
 	$(PYTHON) tests/cases/make_cases.py
 
 clean:

@@ -6,9 +6,11 @@ wallhum-notch bias bench: trimmed OTA currents, conveyor and buffer currents, vc
 * among the eleven OTA currents over their mean, code 16, rng 0), ik_na (ibk1..4 mean), ib_na,
 * vcm_v and vcm_err_mv (against vdd/2), i_total_na (supply current of the block and the
 * reference, code 16, rng 0; i_total_max_na at code 31, rng 1), ibo_pin_err_pct (ibo11 moved up by
-* 0.3 V), ratio_c<code>_r<rng> for all 32 codes in both ranges (against code 16, rng 0), the
-* operating point it relies on (op_* node voltages, code 16, rng 0) and, at code 31, rng 1 (the
-* DR5 condition), each device's vds - vdsat (hr_*_mv) and their least, headroom_min_mv.
+* 0.3 V), ratio_c<code>_r<rng> for all 32 codes in both ranges (against code 16, rng 0),
+* min_step_pct (DR19: the least step between neighbouring codes in either range, in % of code 16,
+* rng 0; a monotonic DAC gives > 0, one LSB is about 1.35%), the operating point it relies on
+* (op_* node voltages, code 16, rng 0) and, at code 31, rng 1 (the DR5 condition), each device's
+* vds - vdsat (hr_*_mv) and their least, headroom_min_mv.
 .param code=16 rng=0
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -97,6 +99,9 @@ let ip = i(vo11)
 let ipe = 100*abs(ip[1]/ip[0] - 1)
 echo "ibo_pin_err_pct = $&ipe"
 * ---- all 32 codes in both ranges: ibo1 against code 16, rng 0
+* The previous ratio and the least step are shell variables, because each op makes a new plot.
+set smin = 1000
+set smincode = none
 foreach rs 0 1
   foreach cs 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     alterparam code = $cs
@@ -105,6 +110,14 @@ foreach rs 0 1
     op
     let rv = i(vo1)/$i16a
     echo "ratio_c{$cs}_r{$rs} = $&rv"
+    if $cs > 0
+      let st = 100*(rv - $rprev)
+      if st < $smin
+        set smin = $&st
+        set smincode = "c{$cs}_r{$rs}"
+      end
+    end
+    set rprev = $&rv
     if $cs = 0
       if $rs = 0
         set r0 = $&rv
@@ -126,6 +139,8 @@ let rerr = 100*abs($r16h/1.2 - 1)
 echo "ratio_code0 = $r0"
 echo "ratio_code31 = $r31"
 echo "range_err_pct = $&rerr"
+echo "least step: into $smincode"
+echo "min_step_pct = $smin"
 * ---- DR5 condition, code 31, rng 1: each device's vds - vdsat in mV, and the stack table
 alterparam code = 31
 alterparam rng = 1
@@ -134,7 +149,7 @@ op
 let itmax = -1e9*i(vdd)
 echo "i_total_max_na = $&itmax"
 let hmin = 1000
-foreach d xmr1 xmrc xmnd1 xmndc xmnk1 xmnkc xmnm1 xmnmc xmno1 xmnoc xmno6 xmno6c
+foreach d xmr xmrc xmnd xmndc xmnk xmnkc xmnm xmnmc xmno xmnoc xmno6 xmno6c
   let vds = @n.xdut.{$d}.nsg13_lv_nmos[vds]
   let vdsat = @n.xdut.{$d}.nsg13_lv_nmos[vdss]
   let h = 1000*(vds - vdsat)
@@ -146,7 +161,7 @@ foreach d xmr1 xmrc xmnd1 xmndc xmnk1 xmnkc xmnm1 xmnmc xmno1 xmnoc xmno6 xmno6c
     let hmin = h
   end
 end
-foreach d xmpd1 xmpdc xmdf1 xmdfc xmd0_1 xmd0c xmd4_1 xmd4c xmpm1 xmpmc xmo1_1 xmo1c xmpk xmpkc xmk1 xmk1c xmb xmbc xv1 xv2 xv3 xv4
+foreach d xmpd xmpdc xmdf xmdfc xmd0 xmd0c xmd4 xmd4c xmpm xmpmc xmo1 xmo1c xmpk xmpkc xmk1 xmk1c xmb xmbc xv1 xv2 xv3 xv4
   let vds = abs(@n.xdut.{$d}.nsg13_lv_pmos[vds])
   let vdsat = abs(@n.xdut.{$d}.nsg13_lv_pmos[vdss])
   let h = 1000*(vds - vdsat)

@@ -1,9 +1,10 @@
 wallhum-notch buffer bench: unity-gain output buffer, 5 pF load, 10 nA PTAT bias
-* Prints: op_* (operating point it relies on, input at vcm), i_total_na (supply current, the
-* 10 nA bias included), offset_mv (systematic, out - inp at vcm), offset_lo_mv / offset_hi_mv (at
-* vcm -/+ 75 mV), gain_err_pct (1 - |out/inp| at 10 Hz), pm_deg and ugf_khz (loop broken at the
-* probe Vlb by voltage injection, T = -v(out)/v(outfb)), noise_nv_rthz_10 and noise_nv_rthz_1k
-* (input-referred noise density at 10 Hz and 1 kHz).
+* Prints: op_* (operating point it relies on, input at vcm), i_total_na (supply current, the 10 nA
+* bias included), offset_mv (input offset, out - inp at vcm: systematic in a nominal run, its spread
+* under mismatch), offset_lo_mv / offset_hi_mv (at vcm -/+ 75 mV), gain_err_pct (1 - |out/inp| at
+* 10 Hz), pm_deg and ugf_khz (loop broken at the probe Vlb by voltage injection,
+* T = -v(out)/v(outfb)), noise_nv_rthz_10 and noise_nv_rthz_1k (input-referred noise density at
+* 10 Hz and 1 kHz).
 vdd vdd 0 {vdd}
 vss vss 0 0
 Bib vdd ib I=10n*(temper+273.15)/300.15

@@ -65,7 +65,21 @@ vye ye vcm 0
 vze ze vcm 0
 XE ye xe ze gne gpe cn1e cn2e cpe nbe ibe vde 0 ccii
 
-.nodeset v(xa)={vdd/2} v(xb)={vdd/2} v(xc)={vdd/2} v(xe)={vdd/2}
+* ---- M: one grounded multiplier (K1's form, its x load as in the filter) with n at the node's real
+* impedance, 10 MOhm to vcm, and a 1 nA, 10 us kick (DR29); the ideal resistor stands for the OTAs
+vim vdd vdm 0
+bim vddb ibm i=10n*(temper+273.15)/300.15
+XM vcm xm nm gnm gpm cn1m cn2m cpm nbm ibm vdm 0 ccii
+XC1M1 nm xm cap_cmim w=66.87u l=66.87u
+XC1M2 nm xm cap_cmim w=66.87u l=66.87u
+XC1M3 nm xm cap_cmim w=66.87u l=66.87u
+XC1M4 nm xm cap_cmim w=66.87u l=66.87u
+XCXM1 xm 0 cap_cmim w=57.6u l=57.6u
+XCXM2 xm 0 cap_cmim w=57.6u l=57.6u
+Rm nm vcm 10meg
+ikm 0 nm dc 0 pulse(0 1n 20u 0.1u 0.1u 10u 1)
+
+.nodeset v(xa)={vdd/2} v(xb)={vdd/2} v(xc)={vdd/2} v(xe)={vdd/2} v(xm)={vdd/2} v(nm)={vdd/2}
 
 .control
 set wr_singlescale
@@ -189,5 +203,33 @@ let zr = -1/real(i(vza))/1e9
 let znr = -1/real(i(vzna))/1e9
 echo "zrout_gohm = $&zr"
 echo "znrout_gohm = $&znr"
+
+* ---- the single multiplier: its whole loop broken at vlb (x to the M2 gate: about 0.1 pF against
+* the 10 pF at x, so the voltage injection alone is exact to well under 1%), then in time
+alter @vza[acmag] = 0
+alter @vzna[acmag] = 0
+alter @v.xm.vlb[acmag] = 1
+ac dec 50 10 10meg
+let tm = -v(xm)/v(xm.xfb)
+let tmm = mag(tm)
+let tmp = 180/pi*cph(tm)
+meas ac fcm when tmm=1 fall=last
+meas ac pm1 find tmp at=fcm
+let pmm = 180 + pm1
+let fcmk = fcm/1e3
+echo "mult_pm_deg = $&pmm"
+echo "mult_ugf_khz = $&fcmk"
+meas ac f180 when tmp=-180 cross=last
+meas ac g180 find tmm at=f180
+let gmm = -20*log10(g180)
+echo "mult_gm_db = $&gmm"
+alter @v.xm.vlb[acmag] = 0
+tran 0.5u 200u 0 0.5u
+meas tran om pp v(xm.o1) from=150u to=200u
+meas tran nmpp pp v(nm) from=150u to=200u
+let omm = 1e3*om
+let nmm = 1e3*nmpp
+echo "mult_o1_pp_mv = $&omm"
+echo "mult_n_pp_mv = $&nmm"
 .endc
 .end

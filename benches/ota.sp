@@ -18,10 +18,10 @@ bn inn 0 v=v(ic)-v(dm)/2
 vo out 0 {vdd/2}
 x1 inp inn out ib vdd 0 ota
 .control
-set nd = ( xmnr0 xmnrc xmnf1 xmnf2 xmns1 xmns2 xmnfp0 xmnfn0 xmncp xmncn )
-set pd = ( xmpt1_0 xmpt2_0 xmpt3_0 xmi1p0 xmi1n0 xmi2p0 xmi2n0 xmi3p0 xmi3n0 xmpv xmpm2 xmpm2c )
-set ndd = ( xmnb0 xmnbc )
-set pdd = ( xmpb0 xmd1p0 xmd1n0 xmd2p0 xmd2n0 xmd3p0 xmd3n0 xmpm1 xmpm1c xmpvd )
+set nd = ( xmnr xmnrc xmnf1 xmnf2 xmns1 xmns2 xmnfp xmnfn xmncp xmncn )
+set pd = ( xmpt1 xmpt2 xmpt3 xmi1p xmi1n xmi2p xmi2n xmi3p xmi3n xmpv xmpm2 xmpm2c )
+set ndd = ( xmnb xmnbc )
+set pdd = ( xmpb xmd1p xmd1n xmd2p xmd2n xmd3p xmd3n xmpm1 xmpm1c xmpvd )
 
 * ---- operating point at nominal ib (10 nA PTAT), zero input, output held at vcm
 * (each analysis opens a new plot: numbers carried across analyses are kept in shell variables)
@@ -47,12 +47,13 @@ let gl = g[1,101]
 let gm_lin_err_pct = vecmax(abs(gl/g0 - 1))*100
 let gm_at_p100_pct = (g[101]/g0 - 1)*100
 let gm_at_m100_pct = (g[1]/g0 - 1)*100
-let vos_sys_mv = $iout*1e-9/g0*1e3
+* input offset: the differential input that nulls the output current at vcm, one Newton step from the operating point
+let offset_mv = -$iout*1e-9/g0*1e3
 echo "gm_ns = $&gm_ns"
 echo "gm_lin_err_pct = $&gm_lin_err_pct"
 echo "gm_at_p100_pct = $&gm_at_p100_pct"
 echo "gm_at_m100_pct = $&gm_at_m100_pct"
-echo "vos_sys_mv = $&vos_sys_mv"
+echo "offset_mv = $&offset_mv"
 
 * ---- gm against input common mode and output, each at vcm - 75, vcm, vcm + 75 mV
 dc vdm -0.002 0.002 0.002

@@ -48,6 +48,8 @@ XC1a n1 x1 cap_cmim w=66.87u l=66.87u
 XC1b n1 x1 cap_cmim w=66.87u l=66.87u
 XC1c n1 x1 cap_cmim w=66.87u l=66.87u
 XC1d n1 x1 cap_cmim w=66.87u l=66.87u
+XCx1a x1 vss cap_cmim w=57.6u l=57.6u
+XCx1b x1 vss cap_cmim w=57.6u l=57.6u
 
 * ---- K3: C3 = 295.6 pF at n3, as K1
 Xk3 vcm x3 n3 gn3 gp3 cn1_3 cn2_3 cp3 nb3 ibk3 vdd vss ccii
@@ -55,6 +57,8 @@ XC3a n3 x3 cap_cmim w=66.87u l=66.87u
 XC3b n3 x3 cap_cmim w=66.87u l=66.87u
 XC3c n3 x3 cap_cmim w=66.87u l=66.87u
 XC3d n3 x3 cap_cmim w=66.87u l=66.87u
+XCx3a x3 vss cap_cmim w=57.6u l=57.6u
+XCx3b x3 vss cap_cmim w=57.6u l=57.6u
 
 * ---- KL: C_L = 270.2 pF at nl (the drawn core: conveyor and its 24.56 pF inside)
 Xkl nl vcm ibk4 vdd vss cmult_l
@@ -68,6 +72,7 @@ XC2a x2 n1 cap_cmim w=65.22u l=65.22u
 XC2b x2 n1 cap_cmim w=65.22u l=65.22u
 XC2c x2 n1 cap_cmim w=65.22u l=65.22u
 XC2d x2 n1 cap_cmim w=65.22u l=65.22u
+XCxy x2 n3 cap_cmim w=36.5u l=36.5u
 
 * ---- output buffer: unity gain from n3, 5 pF load outside
 Xbuf n3 out ibb vdd vss buffer

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the filter's response from an ac bench run (make sim): docs/response.png.
+"""Plot the filter's response from an ac bench run (make sim): doc/response.png.
 
 Usage: plot_response.py RUN_DIR OUT.png. RUN_DIR is the ac bench's run folder; it holds
 response_50.txt and response_60.txt (gain in dB against frequency, at the code the 27 C trim picked)
