@@ -122,3 +122,37 @@ from the schematic unless said otherwise.
     blocks, where 23 was right). Cause: in ngspice 45 an `option temp=` inside a sourced script run
     from within a control block (if, foreach) does not take effect; at the calling level it does. Fix:
     the decks set the temperature around `source benches/trim27.ngs`; the scripts set none.
+
+## Stability in time, merging and offsets (second pass)
+
+36. **Every capacitance multiplier oscillated at 80 to 100 kHz in the filter** (DR29). Cause: with
+    its node n at a real impedance instead of held, the follower's load at x is no longer C' but, at
+    high frequency, 11 / (s (C_n + C_x)): the Z copies make n follow x, so the follower sees its own
+    node's parasitics divided by eleven. A loop designed for 25 pF at x then crossed over near
+    600 kHz with its phase past -300 deg (single multiplier, n to vcm through 10 MOhm, tt). Fix: a
+    10 pF cap_cmim from x to vss in K1, K3 and KL (x is a virtual ground, so its current is only the
+    follower's error) bounds that load, and the compensation moves to C_c = 3 pF with R_t about
+    28 MOhm (two nb units in series feed the R_t diodes): the single multiplier now has 70 deg and
+    16 dB at 30 kHz (conveyor bench, tt), and the whole filter stays within 0.4 mV at every o1
+    (stability bench, tt, ss, ff).
+37. **K2 kept 34 deg in place after that fix** (loop bench, tt, 79 kHz). Cause: K2 may not load x2
+    to ground (DR3), and above K1's crossover n1 floats, so K2's load collapses the same way. Fix: a
+    2 pF cap_cmim from x2 to n3, its own input y. It carries only the tracking error x2 - n3, which
+    the Z copies multiply into a second-order term, and lifts K2 to 83 deg (loop bench, tt).
+38. **K2's follower bandwidth with n1 held fell from 18 kHz to 2.4 kHz** (conveyor bench, tt).
+    Cause: the stabilized compensation. A K2 of its own with the old, faster compensation (R_t 80 to
+    250 MOhm, C_c 0.8 pF) oscillated beside the stabilized K1 and K3 in a capacitor-network testbench.
+    Not fixed: the ripple rows that this bandwidth guards still read 1.23 dB at tt; the row is listed.
+39. **The operating-point check read 0.41 mV of drift in the stability bench.** Cause: the bench's
+    kicks started at 20 us, inside the check's 50 us window. Fix: the kicks start at 60 us.
+40. **The OTA offset is 4.87 mV sigma** against 3 mV (ota bench, 300 samples, tt). Half the variance
+    is the fold sinks and a third the input followers. Merging raised it from 4.21 mV because the kit
+    draws the width error once per instance, not per m, which overstates narrow merged groups.
+41. **4x gate area on the OTA's NMOS copy units and 16x on its followers** read 2.82 mV but left
+    38 mV less headroom at ss (34 mV against 50), since the longer followers drop less gate-source
+    voltage. Not kept.
+42. **Wider NMOS copy units at 4/40** left the ss headroom at 29 mV and r_out at ff at 7.4 GOhm. Not
+    kept. The OTA offset row is listed with its three attempts.
+43. **The filter's operating point needed 1,700 Newton iterations again** after the conveyor's
+    compensation leg changed. Cause: stale guesses at the R_t node and no guesses at all inside
+    zneg. Fix: both written again from a tt operating point (sizing/nodesets.py): 61 iterations.
