@@ -3,15 +3,18 @@
 #   make test     the trim procedure's tests, then the whole sign-off run
 #   make tables   regenerate the gm/ID tables (sizing/tables/) from ngspice
 #   make cases    regenerate the trim tests' inputs (tests/cases/)
+#   make layout   the drawn core: build/gds/cmult_l.gds and doc/cmult_l_layout.png
 CONFIG := signoff/wallhum-notch.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SHELL := /bin/bash
+# KLayout's Python module, which loads IHP's PCells
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .SHELLFLAGS := -o pipefail -c
 # the benches' scripts (python3 trim/bench.py, benches/noise_top.py) run in the project's environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff tables cases crossings clean
+.PHONY: sim test pytest signoff tables cases crossings layout clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -37,6 +40,13 @@ tables: $(PYTHON)
 
 cases: $(PYTHON)
 	$(PYTHON) tests/cases/make_cases.py
+
+# the LVS view of the conveyor drops Vlb (0 V in use), so x and xfb are one net as drawn
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/cmult_l.py build/gds/cmult_l.gds
+	sed -e '/^Vlb /d' -e 's/\bxfb\b/x/g' spice/ccii.sp > build/gds/ccii_drawn.sp
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/cmult_l.gds doc/cmult_l_layout.png 1000
 
 clean:
 	rm -rf build

@@ -91,7 +91,7 @@ let dxb_mv = 1e3*(v(xb) - v(vcm))
 let dxc_mv = 1e3*(v(xc) - v(yc))
 let izdc_na = -1e9*i(vza)
 let izndc_na = -1e9*i(vzna)
-let ib_na = 1e9*i(vib)/5
+let ib_na = 1e9*i(vib)/6
 let ik1 = 1e9*i(via) + ib_na
 let ik2 = 1e9*(i(vic) + i(vizc)) + ib_na
 let ikl = 1e9*i(vil) + ib_na

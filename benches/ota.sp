@@ -4,7 +4,7 @@ ota bench: gm, linearity, common mode, r_out, current, headroom, tracking, opera
 * the current out of `out` into the node. Inputs: inp = vic + vdm/2, inn = vic - vdm/2.
 * Headroom: vds - vdss (PSP's saturation voltage) of every transistor that is not diode-connected, at
 * ib = 14.4 nA PTAT (code 31, 60 Hz range), with inp, inn and out each at vcm +/- 75 mV (8 cases).
-* Diode-connected devices (vds = vgs by construction, MNB MNBC MPB MD* MPM1 MPM1C MPVD) are excluded
+* Diode-connected devices (vds = vgs by construction, MNB MNBC MNFD MPB MD* MPM1 MPM1C MPVD) are excluded
 * from headroom_min_mv and printed apart as headroom_diode_min_mv. The OTA's initial guesses are a
 * .nodeset inside spice/ota.sp (its first operating point needs no gmin stepping at tt, ss, ff).
 vdd vdd 0 {vdd}
@@ -19,8 +19,8 @@ vo out 0 {vdd/2}
 x1 inp inn out ib vdd 0 ota
 .control
 set nd = ( xmnr xmnrc xmnf1 xmnf2 xmns1 xmns2 xmnfp xmnfn xmncp xmncn )
-set pd = ( xmpt1 xmpt2 xmpt3 xmi1p xmi1n xmi2p xmi2n xmi3p xmi3n xmpv xmpm2 xmpm2c )
-set ndd = ( xmnb xmnbc )
+set pd = ( xmpt1 xmpf xmpt2 xmpt3 xmi1p xmi1n xmi2p xmi2n xmi3p xmi3n xmpv xmpm2 xmpm2c )
+set ndd = ( xmnb xmnbc xmnfd )
 set pdd = ( xmpb xmd1p xmd1n xmd2p xmd2n xmd3p xmd3n xmpm1 xmpm1c xmpvd )
 
 * ---- operating point at nominal ib (10 nA PTAT), zero input, output held at vcm

@@ -70,10 +70,31 @@ for name, g_sink, g_cg in (("first cut: sink 1/10, CG 2/20", 0.60, 0.45),
                            ("this cut:  sink 1/40, CG 0.5/40", 0.40, 0.26)):
     r = (1 / (g_sink * i_sink)) * (1 / (UT * g_cg))
     print(f"  {name}: r_down ~ {r / 1e9:.0f} GOhm (row >= 10; simulated 20 GOhm at tt for this cut)")
-print("  NMOS unit 1/40 for every copy of ib (ref MNB, MNR, sinks, follower sinks): VT moves with L by"
+print("  NMOS unit 1/40 for every copy of ib on r (MNB, MNR, follower sinks): VT moves with L by"
       " corner, so a copy is exact only in the same unit")
 print("  fold nodes: vbn = VSG of a PMOS diode (0.2/40 at 2.1 nA): VT(p) - VT(n) tracks over corners,"
-      " fold at 0.21/0.20/0.17 V (ss/tt/ff); each sink needs vds >= vdsat + 50 mV = 0.15 V at ss")
+      " fold at 0.21/0.19/0.14 V (ss/tt/ff); each sink needs vds >= vdsat + 50 mV = 0.15 V at ss")
 vsg_max = 1.08 - (0.54 + 0.075) - (0.094 + 0.050)
 print(f"  PMOS stacked-diode mirror: VSG(MPM1) <= {vsg_max:.3f} V at ss keeps MPM2C 50 mV at out = vcm + 75 mV:"
-      " MPM1/MPM2 12/4 (0.29 V at 5.7 nA); cascodes 2/4 (drain leakage at 70 C scales with W)")
+      " MPM1/MPM2 four 12/4 units (0.25 V; one wider device has a higher VT); cascodes 2/4 (leakage scales with W)")
+
+# input offset: sigma^2 = sum over devices of (S_vt AVT / sqrt(W L m))^2 + (S_w dW / W)^2
+# S_vt (mV of offset per mV of VT) and S_w from a sensitivity run at tt (1 mV of delvto, 4 nm of w)
+# AVT 3.9 (n) and 2.2 (p) mV um, dW 4 nm once per kit device (the kit draws w once for all m)
+AVT = {"n": 3.9, "p": 2.2}
+rows = (("fold sinks MNFP/N 8/160 x4", "n", 7.6, 8, 160, 4, 0.22),
+        ("mirror MPM1/2 12/4 x4", "p", 3.2, 12, 4, 4, 0.03),
+        ("followers MNF1/2 1/28", "n", 1.0, 1, 28, 1, 0.13),
+        ("outer tails MPT1/2 4/16 x6", "p", 3.1, 4, 16, 6, 0.09),
+        ("follower sinks MNS1/2 4/40", "n", 1.0, 4, 40, 1, 0.05))
+total = 0.0
+for name, kind, s_vt, w, l, m, dw in rows:
+    one = ((s_vt * AVT[kind] / np.sqrt(w * l * m)) ** 2 + dw ** 2) ** 0.5
+    total += 2 * one ** 2
+    print(f"  offset {name}: {one:.2f} mV a side")
+print(f"  offset, these five pairs: {total ** 0.5:.2f} mV; the pairs and diodes add about 0.8 mV in quadrature"
+      " (300 samples at tt: 1.81 mV)")
+print("  the sinks get their own gate line rf (MPF 3 PMOS units into one sink unit, 4:1), since a sink unit"
+      " this large sits 40 mV lower in VGS than 1/40 and would leave MNR without headroom at ss")
+print("  followers: gate-channel leakage grows as L^2 at fixed current, so area goes into W (1/28, 13 pS at ff);"
+      " the lost VGS is restored by 15 nA follower sinks (MNS 4/40)")

@@ -1,0 +1,429 @@
+# wallhum-notch blocks
+
+Each block is one subcircuit in spice/, written by hand and sized by the script of the same name in
+sizing/. This page holds what the netlists leave out: ports, topology, stack tables and the reasons
+behind the loop design. Figures are from the schematic, and each names the bench run that made it.
+
+Identical parallel units on the same nets are written as one kit device with m. The kit divides
+each device's threshold and mobility spread by sqrt(m W L), so a merged group keeps its statistical
+spread in those. Its width and length error is drawn once per instance, which overstates narrow
+merged groups a little (the OTA's offset, below). The filter went from about 2,400 transistors to
+about 650 this way.
+
+| block | transistors before | after |
+|---|---|---|
+| ota (eleven in the filter) | 125 | 34 |
+| ccii (four) | 115 | 46 |
+| zneg | 159 | 15 |
+| bias | 353 | 73 |
+| buffer | 34 | 8 |
+
+## ccii
+
+The conveyor is a CCII+ with ten Z+ units. A folded-cascode first stage (NMOS pair XM1/XM2, PMOS fold
+XP3/XP4 with cascodes XP5/XP6, NMOS cascode mirror XN7 to XN10) drives o1. o1 drives XPb, whose
+current sets the gate line gn through the diode XNG. gn drives the x-side NMOS sink XNX0 and every
+copy of it, while the PMOS sources sit on the static line gp (1 nA a unit). The follower closes x to
+xfb through the 0 V probe Vlb. The Z array copies the x-side pair on the same gate and cascode lines,
+so signal and standing currents copy alike and I_z = +10 I_x. It draws about 136 nA at tt,
+the 10 nA ib included (conveyor bench).
+
+| port | description |
+|---|---|
+| y | follower input, high impedance |
+| x | follower output and current input |
+| z | ten Z+ units, I_z = +10 I_x, both currents taken into the pins |
+| gn | signal gate line of the NMOS sinks (x side, Z units, zneg's copies) |
+| gp | static gate line of the PMOS sources |
+| cn1, cn2, cp | cascode lines of the output units |
+| nb | bias-mirror gate line |
+| ib | 10 nA PTAT line from bias, into a stacked NMOS diode |
+| vdd, vss | supply |
+
+gn, gp, cn1, cn2, cp and nb are ports because zneg must copy K2's output pair on exactly the same
+lines. They are left open in K1, K3 and KL.
+
+### The multiplier loop
+
+The follower is two integrators with a zero. C_c (3 pF) at o1 reaches vdd through two stacked PMOS
+diodes XPT1/XPT2 at I_t, so R_t = 2 n U_T / I_t, about 28 MOhm. I_t comes from two nb units in
+series (about 2.5 nA), so it tracks ib and R_t stays flat over temperature.
+
+The load at x is what sets the loop, and it is not C'. With the node n free, the Z copies make n
+follow x, and the follower sees
+
+    Z_x = (Y_n + 11 s C') / (Y_n s (C' + C_x) + s^2 C' C_x)
+
+which is 1/(s C') only when n is held. When n floats it tends to 11 / (s (C_n + C_x)), a load about
+a hundred times lighter, and the first cut's loop (tuned for 25 pF) crossed over near 600 kHz and
+oscillated in the filter (DR29). A 10 pF cap_cmim from x to vss in K1, K3 and KL bounds that load.
+x is a virtual ground, so the current in that capacitor is only the follower's error. K2 may not
+load x2 to ground (DR3), so it gets 2 pF from x2 to its own input n3 instead, which carries only
+the tracking error x2 - n3.
+
+| loop (conveyor and loop benches, tt) | phase margin | gain margin | crossover |
+|---|---|---|---|
+| one K1-type multiplier, n to vcm through 10 MOhm | 70 deg | 16.3 dB | 30 kHz |
+| K1 in place | 112 deg | 16.5 dB | 19 kHz |
+| K2 in place | 83 deg | 14.5 dB | |
+| K3 in place | 94 deg | 17.9 dB | |
+| KL in place | 67 deg | 15.9 dB | 30 kHz |
+
+With n held (the conveyor bench's gain and loss cases) the same loop has little margin, because the
+load is then 25 pF. That case never occurs in the filter, and the bench only uses it in AC.
+
+### Stack table
+
+First cut at ss, 1.08 V, 0 C, y = x = z at vcm - 75 mV / + 75 mV (0.465 / 0.615 V), vds (vdsat) in
+mV, names without the leading X. The bias leg of the zero resistor (mc_t, mlt) changed since, and
+its two chain devices sit in triode by design. Composite bottoms XPS, XNS and XNSE are in triode by
+design, and diodes XND and XNE sit at vds = vgs. At z = 0.425 V (vcm - 40 mV - 75 mV) the NMOS stack
+has 0.425 V for three devices: XNX2 gets about 135 mV (vdsat + 37 mV), XNX0 and XNX1 sit at
+vdsat + 46 mV.
+
+      mb0c    212( 99)  212( 99)     pg_0    310( 93)  310( 93)     n9      213( 98)  211( 98)
+      mb0_0   193( 99)  193( 99)     ps      230(165)  230(165)     n7      305(124)  302(122)
+      mb0_1   193( 99)  193( 99)     pd      347( 93)  347( 93)     n8      306(124)  303(122)
+      mt_0    276( 99)  407( 99)     nd0     114( 98)  114( 98)     n10     235( 98)  238( 98)
+      mc_t    175( 97)  175( 97)     nd1     114( 98)  114( 98)     pb      928(143)  928(143)
+      mlt_0   186( 97)  186( 97)     ns      144(113)  144(113)     ng      152( 98)  152( 98)
+      mc_vbp  530( 98)  530( 98)     ne0     132( 98)  132( 98)     pt1     295( 99)  295( 99)
+      ml_vbp  192( 99)  192( 99)     ne1     132( 98)  132( 98)     pt2     344( 99)  344( 99)
+      mc_gp   577( 98)  577( 98)     nse     144(120)  144(120)     px0     247( 93)  247( 93)
+      ml_gp   192( 99)  192( 99)     m1      576( 98)  445( 98)     px1     368( 93)  218( 93)
+      mc_cp   315(100)  315(100)     m2      576( 98)  445( 98)     nx2     175( 98)  320( 98)
+      ml_cp   188(100)  188(100)     p3_0    227( 95)  229( 95)     nx1     144( 98)  149( 98)
+      pb1     358( 95)  358( 95)     p4_0    227( 95)  229( 95)     nx0     145( 98)  145( 98)
+      pb5     822( 95)  822( 95)     p5      334( 93)  338( 93)
+      pb6     661( 95)  661( 95)     p6      312( 93)  310( 93)
+
+## cmult_l
+
+cmult_l is KL, the conveyor with its 24.56 pF C_L' at the gyrator node nl, and the block that will be
+drawn. Its ports are n (nl, the top plates and z), y (vcm), ib, vdd and vss. x stays inside, with the
+bottom plates of C_L' and the 10 pF x load, since x is a virtual ground. n sees 11 C_L' = 270.2 pF.
+
+## zneg
+
+zneg holds the eleven Z- units of K2. It copies K2's x-side current eleven times with inverted sign
+into n3, so that I_zn = -11 I_x. It draws about 60 nA at tt (67 nA at ss).
+
+| Port | Connects to | Notes |
+|---|---|---|
+| gn | K2 ccii gn | signal gate line of the x-side NMOS sink |
+| gp | K2 ccii gp | standing gate line of the x-side PMOS source |
+| zn | n3 | output, I_zn = -11 I_x |
+| vdd, vss | supplies | |
+| cn1, cn2 | K2 ccii cn1, cn2 | NMOS cascode lines, so that the copies sit at the x-side sink's own bottom vds (NMOS gds/ID is 0.55 /V) |
+| cp | K2 ccii cp | PMOS cascode line |
+| nb | K2 ccii nb | bias-mirror line for the X sinks |
+
+The block has no NMOS diode, because a low-Vt NMOS diode at 1 nA is in triode at ff. Node pd is
+sunk by A, eleven copies of the x-side sink that carry 11 (I2 + I_x), and by X, ten nb units of
+about 1.2 nA each (about 12 nA). It is fed by P, eleven copies of the x-side source (11 I2), and by
+the PMOS diode bank XPI. The bank therefore carries D = A - P + X = X + 11 I_x, and XPO copies it
+into zn. An identical X (XNY) also sinks from zn, so I_zn = X - D = -11 I_x. X only has to keep D
+above zero for I_x down to -1 nA, and K2 peaks at about 0.8 nA.
+
+The signal runs from gn through the eleven NMOS copies and the PMOS mirror into zn. The mirror pole
+gm/C(pd) sits near 60 kHz.
+
+Every group is a cascoded stack of identical units on the same nets, so each is written as one
+stack with m on every device. The middle nodes of the units merge. The ratios stay ratios of
+identical units: 11 A : 11 P : 11 XPI : 11 XPO, and 10 X at pd against 10 X at zn. The block went
+from 159 devices (eleven units of nine devices and twenty X units of three) to 15 devices.
+
+The block carries no operating-point guesses. Guesses at the X-sink stack nodes taken at tt left
+the matrix singular at ss, 1.08 V (code 23), and the filter's operating point fell back to a
+transient one.
+
+Stack at ss, 1.08 V, 0 C, from an operating point of the K2 ccii with zneg (schematic, merged
+netlist), y, z and zn held at vcm -75 mV and +75 mV, x open. Each entry is vds (vdsat) in mV, for
+zn at -75 / +75 mV.
+
+| Device | Role | -75 mV | +75 mV |
+|---|---|---|---|
+| XNC0 | A sink | 145 (98) | 145 (98) |
+| XNC1 | A first cascode | 152 (98) | 152 (98) |
+| XNC2 | A second cascode | 400 (98) | 400 (98) |
+| XPC0 | P source | 247 (93) | 247 (93) |
+| XPC1 | P cascode | 136 (93) | 136 (93) |
+| XPI0 | mirror input | 221 (98) | 221 (98) |
+| XPI1 | mirror input cascode | 161 (93) | 161 (93) |
+| XPO0 | mirror output | 222 (98) | 221 (98) |
+| XPO1 | mirror output cascode | 393 (93) | 244 (93) |
+| XNX0 | X at pd | 148 (101) | 148 (101) |
+| XNX1 | X at pd, first cascode | 152 (98) | 152 (98) |
+| XNX2 | X at pd, second cascode | 397 (98) | 397 (98) |
+| XNY0 | X at zn | 148 (101) | 148 (101) |
+| XNY1 | X at zn, first cascode | 145 (98) | 150 (98) |
+| XNY2 | X at zn, second cascode | 172 (98) | 317 (98) |
+
+The least margin, vds - vdsat, is 43 mV, on the P cascode XPC1.
+
+## ota
+
+The OTA is one ladder resistor of the filter. Its output current is +gm (v(inp) - v(inn)), with
+gm = 50 nS at ib = 10 nA (27 C). gm is proportional to ib, which the bias block delivers as a PTAT
+current trimmed by the notch code. The filter uses eleven of them.
+
+| port | direction | description |
+|---|---|---|
+| inp, inn | input | differential input, common mode at vcm |
+| out | output | current output, held near vcm by the ladder node |
+| ib | input | bias current from the bias block, flowing into the pin |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+### Topology
+
+NMOS source followers (MNF1, MNF2, bulk at vss) shift both inputs down by 0.22 to 0.27 V into the
+common-mode window of the PMOS pairs at ss, 1.08 V. Their gain of about 0.85 is part of the signal
+attenuation. The input stage is a multi-tanh triplet of PMOS pairs. Every input device has a
+diode-connected PMOS of the same unit in its source, and each pair sits in its own n-well at its
+tail node, so the tanh is widened by n(n + 1). The outer pairs are 11:1 units and crossed, which
+offsets them by ln(11)/2 in tanh units, and the centre pair is 4:4. With tails of 6:6:4 units the
+cubic term cancels and gm stays flat within 0.3 to 0.8% over +/-100 mV at every corner.
+
+The pairs fold into NMOS sinks (5 units a side) with narrow, long common-gate devices MNCP and MNCN,
+loaded by a stacked-diode PMOS cascode mirror (wide mirror devices, narrow cascodes). The common-gate
+line vbn is the VSG of a PMOS diode (MPVD), so the fold nodes sit at VT(p) - VT(n) plus a constant
+and track over corners: 0.21, 0.20 and 0.17 V at ss, tt and ff. An NMOS diode stack moved them from
+0.25 to 0.11 V. The output resistance is ro of the sink times the gain of MNCN, about 20 GOhm at
+tt and ss and 16 GOhm at ff. At ff, 70 C about a third of the output conductance is drain leakage
+(gate-edge junction and gate tunnelling), which is why the cascodes are narrow.
+
+There is no attenuating current mirror: the followers and the offset outer pairs (sech^2 of about
+0.3) provide the attenuation, and the tails total 1.67 ib. The block has no feedback loop inside.
+
+Every ratio is a ratio of identical units: NMOS 1/40 for each copy of ib (MNB, MNR, the fold sinks,
+and the follower sinks at two units' width), PMOS 2/8 for the reference and the tails, PMOS 2/4 for
+the pair devices and their diodes. The kit's current per um rises about 3x from W = 1 to 20 um at
+fixed W/L, and the NMOS VT moves with L by corner, so a copy is only exact in the same unit.
+Identical units on the same nets are written as one kit device with m, which keeps their
+statistical spread in VT and mobility. Devices that set no ratio (MNBC, MNRC, MNS1/2, MPV) are
+single devices.
+
+The supply current is 62 nA at ib = 12 nA, tt (ib itself not counted). The ib pin sits at 0.26 V
+(tt), 0.36 V (ss, 0 C) and 0.14 V (ff, 70 C).
+
+### Stack table
+
+From benches/ota.sp at ss, 1.08 V, 0 C, ib = 13.1 nA (code 31, 60 Hz range, PTAT), all pins at
+vcm = 0.54 V, run with signoff sim on the schematic. The current is that of the whole device
+(all m units), and each matched twin reads alike.
+
+| device | W/L (um) | m | vds (mV) | vdsat (mV) | id (nA) | diode |
+|---|---|---|---|---|---|---|
+| MNB | 1/40 | 4 | 197 | 101 | 13.10 | yes |
+| MNBC | 6/40 | 1 | 184 | 100 | 13.10 | yes |
+| MNR | 1/40 | 5 | 187 | 101 | 16.30 | |
+| MNRC | 5/40 | 1 | 578 | 101 | 16.30 | |
+| MPB | 2/8 | 12 | 316 | 93 | 16.30 | yes |
+| MPT1, MPT2 | 2/8 | 6 | 220 | 93 | 8.14 | |
+| MPT3 | 2/8 | 4 | 220 | 93 | 5.43 | |
+| MNF1, MNF2 | 0.35/14 | 1 | 824 | 105 | 8.28 | |
+| MNS1, MNS2 | 2/40 | 1 | 256 | 102 | 8.28 | |
+| MI1P, MI2N | 2/4 | 11 | 367 | 92 | 7.46 | |
+| MI1N, MI2P | 2/4 | 1 | 366 | 92 | 0.68 | |
+| MI3P, MI3N | 2/4 | 4 | 367 | 92 | 2.71 | |
+| MD1P, MD2N | 2/4 | 11 | 277 | 92 | 7.46 | yes |
+| MD1N, MD2P | 2/4 | 1 | 277 | 92 | 0.68 | yes |
+| MD3P, MD3N | 2/4 | 4 | 277 | 92 | 2.71 | yes |
+| MNFP, MNFN | 1/40 | 5 | 216 | 101 | 16.50 | |
+| MNCP | 0.5/40 | 1 | 236 | 109 | 5.65 | |
+| MNCN | 0.5/40 | 1 | 323 | 109 | 5.66 | |
+| MPV | 4/8 | 1 | 589 | 93 | 2.59 | |
+| MPVD | 0.2/40 | 1 | 491 | 126 | 2.58 | yes |
+| MPM1 | 12/4 | 1 | 290 | 92 | 5.65 | yes |
+| MPM1C | 2/4 | 1 | 338 | 94 | 5.65 | yes |
+| MPM2 | 12/4 | 1 | 290 | 92 | 5.65 | |
+| MPM2C | 2/4 | 1 | 250 | 94 | 5.65 | |
+
+Over the 8 pin cases (inp, inn and out each at vcm +/- 75 mV) the least vds - vdsat of a non-diode
+device is 61 mV, on the tails MPT with the inputs at vcm + 75 mV. MPM2C has about 85 mV at
+out = vcm + 75 mV, and the diodes keep at least 83 mV. Note that the 50 mV rule holds at ss only for
+vcm within about 10 mV of vdd/2. With vcm moved by +40 or -40 mV the least margin falls to 22 mV
+(MPM2C) or 40 mV (MNCN).
+
+### Device count
+
+The first cut had 136 devices and the unit-per-instance netlist 125. With identical parallel units
+merged into kit devices with m, the block has 34 devices, which every bench figure confirms at tt,
+ss and ff.
+
+### Input offset
+
+The bench prints offset_mv, the differential input that nulls the output current with the output
+held at vcm, taken from the first operating point and gm at zero input. Over 300 mismatch samples at
+tt its sigma is 4.87 mV, above the 3 mV budget (the unmerged netlist read 4.21 mV, because the kit
+draws dw once for a merged device). A sensitivity run, 1 mV of VT on each device in turn, gives the
+offset per mV of VT and, with the kit's mismatch coefficients, the share of the variance:
+
+| devices | offset per mV of VT | gate area (um2 each) | share |
+|---|---|---|---|
+| MNFP, MNFN (fold sinks) | 6.95 mV | 200 | 47% |
+| MNF1, MNF2 (followers) | 1.00 mV | 4.9 | 34% |
+| MPM1, MPM2 (mirror) | 2.9 mV | 48 | 9% |
+| MPT1, MPT2 (outer tails) | 3.13 mV | 96 | 5% |
+| MNS1, MNS2 (follower sinks) | 1.08 mV | 80 | 2% |
+
+The fold sinks weigh heavily because their 12.5 nA is referred to the input through gm = 50 nS.
+With every NMOS copy unit at 2/80 instead of 1/40 and the followers at 1.4/56, a trial read
+2.82 mV over 300 samples, but the higher follower output took 27 mV from the tails' headroom at ss,
+so the followers need retuning before that sizing can land.
+
+## bias
+
+The bias block turns the 100 nA PTAT reference into the eleven trimmed OTA currents, five untrimmed
+10 nA lines for the conveyors and the buffer, and the common-mode voltage vcm. It is built from
+current mirrors only. There is no amplifier loop in it, so it needs no loop probe.
+
+| Pin | Direction | Function |
+|---|---|---|
+| iref | in | 100 nA PTAT reference, fed from vdd into the pin; its NMOS diode stack is in the block |
+| t0 to t4 | in | trim code, static CMOS levels (1 = vdd), t0 the LSB |
+| rng | in | range bit, 1 selects the 60 Hz range (OTA currents x 6/5) |
+| ibo1 to ibo11 | out | OTA currents, sourced into each OTA's own NMOS diode (pin at 0.1 to 0.4 V) |
+| ibk1 to ibk4, ibb | out | conveyor and buffer currents, 10.0 nA each, untrimmed, PTAT |
+| vcm | out | vdd/2, about 5 MOhm, loaded by gates only and decoupled in spice/filter.sp |
+| vdd, vss | supply | |
+
+The OTA current follows I = I_lsb (58 + code), times 6/5 at rng = 1. It is 10.0 nA at code 16,
+rng 0 and 27 C, and it is PTAT like the reference.
+
+### Topology
+
+The reference current flows into MR, 50 NMOS sub-units of 2 nA. MND (5 sub-units, 10 nA) feeds the
+DAC reference MPD, 73 PMOS units. The DAC legs copy MPD with 58 fixed units and switched legs of 1, 2,
+4, 8 and 16 units, and each switched leg reaches the sum node nsum through an NMOS switch gated by t0
+to t4. The DAC current goes into MNM (5 sub-units), and MNO copies it 5:5 into the OTA master MPM (6
+PMOS units), with a sixth MNO sub-unit switched in at rng = 1. Each of the eleven outputs is a copy of
+6 units. MNK (5 sub-units) feeds the untrimmed master MPK, which is copied 1:1 into ibk1 to ibk4 and
+ibb. vcm comes from four identical PMOS diodes in series, each in its own n-well with its bulk on its
+source, so each drops exactly vdd/4 and no start-up circuit is needed.
+
+Every mirror is a stacked cascode (diode and cascode diode at equal density), so mirror and copy sit
+at the same vds, and every output is cascoded. The PMOS cascodes sit in their own n-wells with bulk on
+source. This gives 64 mV less vsg at ss and keeps their gate-drain leakage inside the device.
+
+The code ratios rest only on counts of identical PMOS DAC units: code 0 gives 58/74 = 0.784 and code
+31 gives 89/74 = 1.203. The range ratio rests on 6 against 5 identical MNO sub-units at one vds. MPD
+has 73 units rather than 74 because the trimmed path loses 1.4% at tt (NMOS pair vds, PMOS gate
+leakage), and I_lsb = 10 nA/73 restores 10.0 nA at code 16.
+
+The switches are short, because gate leakage is about 0.1 nA/um2 at 1 V, ff and 70 C. Every switch
+that is off sits at vgs <= -0.2 V, because a low-Vt NMOS leaks nanoamperes at vgs = 0 when hot. The
+DAC switch gets this from its source on nsum (an off leg floats up to vdd). The range switch gets it
+from its source on pmc, with a PMOS pull-up that feeds sub-unit 6 while rng = 0.
+
+### Sizes
+
+Sizes come from sizing/bias.py.
+
+| Unit | W / L (um) | Current | Reason |
+|---|---|---|---|
+| NMOS sub-unit (MR, MND, MNK) | 0.4 / 80 | 2 nA | vgs 0.17 V at tt |
+| NMOS sub-unit (MNM, MNO) | 0.15 / 75 | 1.6 to 2.4 nA | 2.7x denser, for vds at ff |
+| NMOS cascode unit | 0.15 / 30 | one a sub-unit | same density as the sub-unit |
+| PMOS DAC unit | 0.5 / 20 | 137 pA | 2.2% sigma a unit, 0.1% on the code 31/16 ratio |
+| PMOS DAC cascode unit | 0.15 / 0.5 | one a DAC unit | 20x the unit's W/L |
+| PMOS OTA unit | 8 / 10 | 1.67 nA | six an output (480 um2) give 0.31% sigma against 0.5% asked |
+| line unit (MPK, ibk, ibb) | 6 / 3 | 10 nA | cascode 1.5 / 0.5 in its own n-well |
+
+### Merged devices
+
+Identical parallel units on the same nets are written as one kit device with m. The block went from
+353 to 73 devices. Units on different nets stay apart. Each DAC leg is one device with its unit count
+as m (m = 58, 1, 2, 4, 8 and 16, and the same m on its cascode), and the sixth MNO sub-unit stays a
+leg of its own beside the five merged ones (m = 5). The bias bench at tt fell from 140 to 23 CPU
+seconds. Its currents moved by at most 0.2% (i16_na 10.006 to 9.987 nA at tt), its code ratios
+by at most 0.0018 and its headroom figures by at most 0.1 mV. The ratio moves are smaller than the
+scatter of the unmerged deck's code steps (1.02% to 1.83% at ff, against 1.07% to 1.71% merged).
+
+### Current
+
+At 27 C, code 16 and rng 0 the block draws 305 nA, the 100 nA reference included (iref 100, MND 10,
+DAC 10, MNO 10 plus 2 in the pull-up, MNK 10, OTA outputs 11 x 10, lines 5 x 10, vcm 4). At code 31
+and rng 1 it draws 359 nA, and 448 nA at ff and 70 C.
+
+### Stack
+
+The table holds vds and vdsat in mV at ss, 1.08 V, 0 C, code 31, rng 1 (DR5), from benches/bias.sp
+at ss (signoff sim, schematic). Every device in a current path has vds >= vdsat + 50 mV.
+
+| Device | vds / vdsat | Cascode | vds / vdsat |
+|---|---|---|---|
+| MR | 225 / 107 | MRC | 275 / 107 |
+| MND | 225 / 107 | MNDC | 262 / 107 |
+| MNK | 225 / 107 | MNKC | 222 / 107 |
+| MNM | 280 / 125 | MNMC | 289 / 109 |
+| MNO | 279 / 125 | MNOC | 192 / 109 |
+| MNO6 | 279 / 125 | MNO6C | 192 / 109 |
+| MPD | 311 / 93 | MPDC | 282 / 99 |
+| MDF (fixed leg) | 311 / 93 | MDFC | 200 / 99 |
+| MD0 (t0 leg) | 311 / 93 | MD0C | 199 / 99 |
+| MD4 (t4 leg) | 311 / 93 | MD4C | 195 / 99 |
+| MPM | 299 / 92 | MPMC | 310 / 95 |
+| MO1 (OTA output) | 299 / 92 | MO1C | 588 / 95 |
+| MPK | 315 / 93 | MPKC | 318 / 95 |
+| MK1 (ibk line) | 315 / 93 | MK1C | 583 / 95 |
+| XV1 to XV4 (vcm) | 270 / 92 | | |
+
+### Monotonicity
+
+The bench prints min_step_pct, the least step between neighbouring codes in either range as a
+percentage of the code 16, rng 0 current. One LSB is about 1.35%. The least step is 1.33% at tt,
+1.32% at ss and 1.07% at ff. At ff the steps into codes 8, 16 and 24 are about 0.2 LSB short, and
+the row's 0.5% leaves room for that. The planted fault tests/faults/bias_bits_swapped.patch swaps t2
+and t3 and must fail this row.
+
+## buffer
+
+The output buffer is a two-stage Miller-compensated amplifier in unity gain. It follows n3 and drives
+the 5 pF output load. It draws 390 nA at tt and 578 nA at ff, 70 C.
+
+| Port | Connects to | Notes |
+|---|---|---|
+| inp | n3 | vcm +/-75 mV, 0.43 to 0.78 V over the corners with vcm +/-40 mV |
+| out | output pin | follows inp, 5 pF load |
+| ib | bias ibb | 10 nA PTAT into this pin, sunk by the block's own NMOS diode MB |
+| vdd, vss | supplies | |
+
+The first stage is an NMOS pair (M1 on outfb, M2 on inp) in weak inversion with a PMOS mirror
+M3/M4 and an NMOS tail MT. The second stage is the PMOS common source M6 with the NMOS sink M7.
+Cc runs from out to y through Rz, which puts the zero in the left half plane because Rz is above
+1/gm6. out is fed back to M1's gate through the 0 V loop-break probe Vlb.
+
+The tail and the sink are 14 copies each of MB's unit (2/4), about 190 nA each at tt. Their vds
+lies well above MB's (0.12 V at tt, 0.05 V at ff), which adds about 35% at tt through NMOS DIBL. At
+ff, 70 C the PTAT bias (x1.14) and the larger DIBL gain add up to 578 nA, so the unit count is set
+by the 600 nA limit at ff.
+
+The pair takes half the current (gm1 = 2.8 uS a side) and a large area (80 um2 a side) for flicker
+noise and offset. The mirror runs at a lower gm/ID (W/L = 1), so that its current noise adds less
+than the pair's. The loop crosses at gm1/(2 pi Cc) = 2.8 uS / (2 pi 8 pF) = 55 kHz. The output pole
+gm6/(2 pi 5 pF) is near 180 kHz, and Rz = 300 kOhm stays above 1/gm6 at every corner. The buffer
+bench reads a 54 kHz crossover with 83 deg of phase margin at tt, 97 deg at ss and 71 deg at ff.
+
+The input offset is 0.98 mV sigma over 20 mismatch samples at tt (0.76 mV over 100), against the 3
+mV budget. The pair dominates it. From the kit's mismatch coefficients the pair alone gives 0.62 mV
+and the mirror, referred through gm3/gm1, adds 0.29 mV (0.68 mV together). The tail, sink and bias
+diode add almost nothing, since 100 samples with their mismatch switched off still read 0.73 mV.
+
+The 14 tail units and the 14 sink units are each on the same nets, so each group is written as one
+device with m = 14. The block went from 34 MOS devices to 8, with Rz, Cc and Vlb unchanged.
+
+Stack at ss, 1.08 V, 0 C, from an operating point of the buffer alone in unity gain (schematic,
+merged netlist), inp at vcm -75 mV and +75 mV. Each entry is vds (vdsat) in mV, PMOS as magnitudes.
+
+| Device | Role | -75 mV | +75 mV |
+|---|---|---|---|
+| MB | bias diode | 182 (98) | 182 (98) |
+| MT | tail | 309 (98) | 439 (98) |
+| M1 | pair, outfb | 372 (98) | 238 (98) |
+| M2 | pair, inp | 367 (98) | 232 (98) |
+| M3 | mirror diode | 399 (101) | 403 (101) |
+| M4 | mirror output | 405 (101) | 408 (101) |
+| M6 | second stage | 615 (102) | 465 (102) |
+| M7 | sink | 465 (98) | 615 (98) |
+
