@@ -32,7 +32,8 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
+	signoff run signoff/cmult_l.toml
 	signoff run $(CONFIG)
 
 tables: $(PYTHON)

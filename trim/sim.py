@@ -61,7 +61,13 @@ class Runner:
             f.write(f"wallhum-notch trim bench: the filter at {os.environ.get('SIGNOFF_CORNER', '?')}\n")
             f.write(header + "\n")
             f.write(f".include {netlist}\n")
-            f.write(f".include {os.path.join(ROOT, 'benches', 'fixture.inc')}\n.end\n")
+            f.write(f".include {os.path.join(ROOT, 'benches', 'fixture.inc')}\n")
+            # the guesses of this process and supply at 27 C, where the trim is made (DR28)
+            guesses = os.path.join(ROOT, "spice", "nodesets",
+                                   f"{os.environ.get('SIGNOFF_PROCESS', 'tt')}_{self.vdd:.2f}v_27c.inc")
+            if os.path.exists(guesses):
+                f.write(f".include {guesses}\n")
+            f.write(".end\n")
         self.log = open(os.path.join(self.dir, "ngspice_session.log"), "w")
         self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=self.dir, stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
