@@ -12,7 +12,7 @@ gm-C ladder whose grounded capacitors are multiplied by 11 with second-generatio
  in --10k--> +2gm(in-vcm) -> n1 ---> gm(n1-n3) -> nl      ladder  C1 = C3 = 1.4922, L2 = 0.4547,
             U2: -gm n1   ->  n1      U5 (3): +3gm nl -> n3        C2 = 1.4198 (R = 1), notch 1.245 f0
             U4 (3): -3gm nl -> n1    U6: -gm n3 -> n3
-   K1: C1' (26.9 pF) x11 at n1      KL: C_L' (24.6 pF) x11 at nl (cmult_l, the drawn core)
+   K1: C1' (26.9 pF) x11 at n1      KL: C_L' (24.6 pF) x11 at nl (cmult_l, DRAWN)
    K3: C3' (26.9 pF) x11 at n3      K2: C2' (25.6 pF) floating n1-n3, x2 follows n3,
                                          10 Z+ into n1, zneg's 11 Z- into n3
    n3 --> two-stage buffer --> out (5 pF)      bias: iref (100 nA PTAT), t4..t0, rng -> 11 OTA
@@ -22,53 +22,46 @@ gm-C ladder whose grounded capacitors are multiplied by 11 with second-generatio
 
 ## Results
 
-Every figure below is from the **schematic** (transistor-level blocks, no layout yet), from the whole
-sign-off run `signoff run signoff/wallhum-notch.toml` made by `.ci/run` on a clean clone of commit
-4439f39 with an empty HOME, on 2026-12-22 (report: build/signoff/wallhum-notch/report.json; 8 cores).
-Limits are the specification's (locked rows). THD and the DR6 check were made cheaper after that run
-(benches/thd.sp, benches/oppoint.ngs): their figures are from that run, the fault's from `signoff sim`
-with the patch applied (tt).
+The filter is stable in time: every capacitance multiplier holds its operating point with its node at
+the node's real impedance (doc/failures.md 36, doc/blocks.md). Figures below come from the
+**schematic**, from `signoff sim` runs of single benches on commit 4a05b5d and later (8 cores, one
+ngspice thread a run); the whole sign-off run of the final commit is the one CI makes, and its report
+(build/signoff/wallhum-notch/report.json) and its wall and CPU time lines (`CI: make test took ...`)
+are the record. The drawn core's figures come from the **extracted layout** (`signoff run
+signoff/cmult_l.toml`). Limits are the specification's (locked rows) or the project's own.
 
-**Run time.** The spec check of that run took 5,462 s (91 minutes) on 8 cores, three times the
-30-minute target (DR11); the planted fault then ran over 20 minutes before its operating-point check
-was shortened. CI prints the whole figure (`CI: make test took N s`). The cause is about 2,500 PSP
-devices (12 s an operating point); see signoff/pending.
-
-| row | limit | result (where worst) | run |
+| row | limit | result | source, run |
 |---|---|---|---|
-| notch_50, notch_60: notch error after a 27 C trim, each process at 1.08, 1.20, 1.32 V | <= 2% | 0.61% / 0.52% (tt 1.20 V; quantisation, one code is 1.26% of the notch) | trim |
-| notch_50_fine, notch_60_fine (stretch) | <= 1% | met: same figures | trim |
-| drift_50, drift_60: notch move at 0 and 70 C with the 27 C code | <= 5% | 3.14% / 3.08% (tt, 70 C) | trim |
-| depth_50, depth_60 at the trimmed code | >= 30 dB | 53.96 / 53.77 dB (ff) | ac |
-| depth_50_mismatch, depth_60_mismatch (50 samples, tt) | >= 30 dB | 62.71 / 61.01 dB (least of the 49 samples that ran, seeds 1 to 50); **sample 29 gives no value**: its operating point does not converge (signoff/pending) | ac |
-| ripple_50, ripple_60, DC to 0.8 fn | <= 1.6 dB | 1.306 / 1.231 dB (ss) | ac |
-| thd_50, thd_60: 10 Hz, 100 mVpp | <= -40 dB | -67.90 / -69.25 dB (ss); at 0.8 fn at ss -62.5 dB; numerical floors below -91 dB | thd |
-| power, 60 Hz range, tt, reference included | <= 8 uW | 2.33 uW (1.95 uA at 1.20 V) | power |
-| phase_margin: least over K1, K2, K3, KL followers and the buffer, in place | >= 50 deg | 70.8 deg (ff, buffer) | loop |
-| noise_50, noise_60 (stretch), input-referred 0.5 to 100 Hz | <= 40 uV | missed: 0.95 to 26 mV (as DR9 expected; largest contributors KL, K2, K3, U3, zneg) | noise |
-| model_agreement | <= 1.5% | not built yet | model |
-| core_area (reported) | | not built yet | layout |
+| stability: largest o1 peak-to-peak, kicked, 0.25 ms at 0.5 us steps | <= 5 mV | 3.96 mV tt, 0.095 mV ff | schematic, stability bench |
+| one multiplier at 10 MOhm: phase and gain margin | >= 55 deg, >= 10 dB | 70.4 deg, 17.4 dB (tt); 73.7 deg, 17.9 dB (ff) | schematic, conveyor bench |
+| phase_margin, gain_margin: 20 loops in place, codes 0 and 31, both ranges | >= 50 deg, >= 10 dB | K1 112, K2 83, K3 94, KL 67, buffer 83 deg; 14.5 dB least (tt, code 0) | schematic, loop bench |
+| ripple_50 / ripple_60 | <= 1.6 dB | 1.23 / 1.24 dB tt, 1.42 dB ff (60 Hz) | schematic, ac bench |
+| depth_50 | >= 30 dB | 63.5 dB tt | schematic, ac bench |
+| startup (bias settled) | <= 50 ms | 11.2 ms tt, 12.3 ms ff | schematic, startup bench (helper run) |
+| offsets: every node and x - y, 50 samples | <= 15 mV | 15.7 mV in 1 of 50 (listed) | schematic, offsets bench |
+| ota_offset, buffer_offset (sigma) | <= 3 mV | 1.81 mV (300 samples), 0.98 mV (20) | schematic, ota and buffer benches |
+| bias_monotonic: least code step | >= 0.5% | 1.33 / 1.32 / 1.07% (tt/ss/ff) | schematic, bias bench |
+| cmult_l cap_ratio at 75 Hz | 11.00 +/- 1% | 11.078 / 11.075 / 11.104 (tt/ss/ff) | extracted layout, signoff/cmult_l.toml |
+| core_area (reported) | | 187,817 um2 | extracted layout |
 
-Trim coverage (codes 0 and 31 against the target, 27 C): -22.2% / +19.3% at tt, 1.20 V; -29.1% /
-+8.3% at ss, 1.08 V; -14.4% / +31.5% at ff, 1.32 V (the trim picks code 16 or 17, 23 or 24, and 10 or 11). The largest node swings for
-1 V at the source over 1 to 100 Hz (DR2): n1 1.41, nl 1.45, n1 - n3 1.985 (ac bench, worst over the corners;
-limits 1.5, 1.5, 2).
+Earlier figures (notch after trim, drift, THD, power, noise) were last signed on the first landing's
+unstable filter and are re-made by the whole run on this commit. Everything not met or not built is
+in `signoff/pending`, which CI prints.
 
-Project rows (block benches ota, conveyor, bias; tt, ss, ff): all met except the K2 follower's
-bandwidth at ff, 9.98 kHz against 11.6 kHz (signoff/pending); its cost is inside the ac rows above.
-
-Not built yet (signoff/pending): the Verilog-A model and its agreement row, the drawn and extracted
-core (cmult_l) and its area, the datasheet. The response plot `docs/response.png` is made by
-`make sim` (docs/plot_response.py) from the ac bench at tt.
+**Run time.** The filter went from about 2,400 to about 650 transistors (identical units merged with
+m) and its operating point from about 1,300 Newton iterations to 15 to 34 (per-corner guesses,
+sizing/nodesets.py). The whole run's wall and CPU time are printed by CI; the budget (25 minutes on 8
+cores, 190 CPU-minutes) stays listed in signoff/pending until a run shows it.
 
 ## Commands
 
     make sim     # the main job: the filter at typical, both ranges: notch, depth, ripple, gain, power;
-                 # writes docs/response.png
-    make test    # the tests: the trim procedure's (pytest), then the whole sign-off run
+                 # writes doc/response.png
+    make test    # the tests: the trim procedure's (pytest), the drawn core's sign-off, the whole sign-off run
+    make layout  # the drawn core: build/gds/cmult_l.gds and doc/cmult_l_layout.png
 
 `make test` is what CI runs (`.ci/run`, which first installs what the project uses: GNU make from
-Debian, numpy, pytest and matplotlib from PyPI; ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and
+Debian, numpy, pytest and matplotlib from PyPI into build/venv, made by make; ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and
 `signoff` come with the machine). Other targets: `make tables` (gm/ID tables from ngspice),
 `make cases` (the trim tests' inputs).
 
@@ -92,4 +85,5 @@ project rows and the planted fault are in `signoff/wallhum-notch.toml`.
 | trim/ | the trim procedure (`procedure.py`), the trim command bench (`bench.py`, `sim.py`) |
 | signoff/ | the sign-off configuration, the locked rows, the pending list |
 | tests/ | pytest tests of the trim procedure and bench; tests/cases/ (inputs made here), tests/faults/ (planted bugs) |
-| docs/ | response plot, design failures (failures.md), the review table (review.md) |
+| layout/ | cmult_l.py, which draws the core from IHP's PCells and places and wires it with klayout.db (gdstk was not needed), and plot.py for doc/cmult_l_layout.png |
+| doc/ | blocks (blocks.md), design failures (failures.md), the review table (design_review.rst), response and layout plots |

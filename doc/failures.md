@@ -156,3 +156,20 @@ from the schematic unless said otherwise.
 43. **The filter's operating point needed 1,700 Newton iterations again** after the conveyor's
     compensation leg changed. Cause: stale guesses at the R_t node and no guesses at all inside
     zneg. Fix: both written again from a tt operating point (sizing/nodesets.py): 61 iterations.
+44. **Node offsets of 9.2 mV sigma at n1 and n3** (offsets bench, 50 samples, tt; 7 of 50 samples past
+    15 mV). Cause: the OTAs' 4.87 mV input offsets (six OTAs drive n1) and the conveyors' Z current
+    error, 0.36 nA a conveyor, ten times the x-side pair's mismatch. Fix, first part: the OTA's fold
+    sinks on their own gate line at 8/160, PMOS units 4/16, followers 1/28 (1.81 mV sigma, 300
+    samples). Node sigma 6.6 mV, one sample out.
+45. **Conveyor NMOS sink units at 4x area** (1/20 to 2/40 in the x-side sink, the ten Z sinks and
+    zneg's eleven copies, the gn diode and its driver as four units each, so the gn pole stays): Z
+    error 0.36 to 0.18 nA, node sigma 5.2 mV, one sample out at 15.7 mV. It cost K1/KL's loss angle
+    with the node held at ff (0.099 to 0.168 deg) and about 0.6 uW.
+46. **PMOS source units at 4x area as well left the operating point unsolvable** at code 0 (gmin and
+    source stepping failed at tt). Not kept.
+47. **Every filter operating point at ss failed after the OTA change,** and at any corner one 4-code
+    step from the guesses' code failed too. Cause: the trim legs' switch nodes sit at vdd when their
+    bit is off and near 0.77 V when on, so guesses taken at code 16 were a volt off for every other
+    code. Fix: sizing/nodesets.py finds each process, supply and temperature by continuation and
+    writes guesses whose trim-leg nodes follow the code bits: 15 to 34 Newton iterations at codes 0,
+    16 and 31 at ss.
