@@ -35,8 +35,8 @@ XN7 m0 m0 vss vss sg13_lv_nmos w=0.3u l=20u  ; mirror diode, dense: vgs ~0.2 V s
 XN8 a8 m0 vss vss sg13_lv_nmos w=0.3u l=20u  ; mirror output, vds = vgs(XN7) through the regular cascode
 XN10 o1 m a8 vss sg13_lv_nmos w=4u l=1u  ; mirror output cascode
 * ---- gate-line driver and compensation
-XPb gn o1 vdd vdd sg13_lv_pmos w=0.15u l=8u m=4  ; drives gn; dense so o1 stays >= 0.12 V under f2 at ff, small for C(o1)
-XNG gn gn vss vss sg13_lv_nmos w=6u l=2u m=4  ; gn diode, ~20 nA: gn pole gm/C(gn) ~ 150 kHz with zneg's copies on gn
+XPb gn o1 vdd vdd sg13_lv_pmos w=0.15u l=8u  ; drives gn; dense so o1 stays >= 0.12 V under f2 at ff, small for C(o1)
+XNG gn gn vss vss sg13_lv_nmos w=6u l=2u  ; gn diode, ~20 nA: gn pole gm/C(gn) ~ 150 kHz with zneg's copies on gn
 XCc o1 t cap_cmim w=44.72u l=44.72u  ; C_c 3 pF: zero 1/(2 pi R_t C_c) ~ 2 kHz, under the multiplier crossover (10 to 30 kHz)
 XPT1 t1 t1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u  ; R_t: two PMOS diodes at I_t, 2/gm ~ 28 MOhm; tiny for little C at t
 XPT2 t t t1 vdd sg13_lv_pmos w=0.15u l=0.5u  ; second diode of R_t
@@ -46,15 +46,15 @@ XPX0 pX gp vdd vdd sg13_lv_pmos w=2u l=10u  ; standing source, 1 nA; 20 um2 for 
 XPX1 x cp pX vdd sg13_lv_pmos w=1u l=2u  ; cascode, 2 nA/sq like XPD so its source sits at bp
 XNX2 x cn2 mX vss sg13_lv_nmos w=4u l=1u  ; second cascode: NMOS gds/ID is 0.55 /V, one cascode gives only ~100 GOhm a unit
 XNX1 mX cn1 nX vss sg13_lv_nmos w=4u l=1u  ; first cascode, replica of XND so its source sits at na
-XNX0 nX gn vss vss sg13_lv_nmos w=2u l=40u  ; signal sink, 1 nA; 20 um2 for 2.7% sigma(I); long L for gm/gds
+XNX0 nX gn vss vss sg13_lv_nmos w=1u l=20u  ; signal sink, 1 nA; 20 um2 for 2.7% sigma(I); long L for gm/gds
 XPZ10 pZ1 gp vdd vdd sg13_lv_pmos w=2u l=10u m=10  ; standing source, 1 nA; 20 um2 for 1.4% sigma(I); same unit everywhere on gp
 XPZ11 z cp pZ1 vdd sg13_lv_pmos w=1u l=2u m=10  ; cascode, 2 nA/sq like XPD so its source sits at bp
 XNZ12 z cn2 mZ1 vss sg13_lv_nmos w=4u l=1u m=10  ; second cascode: NMOS gds/ID is 0.55 /V, one cascode gives only ~100 GOhm a unit
 XNZ11 mZ1 cn1 nZ1 vss sg13_lv_nmos w=4u l=1u m=10  ; first cascode, replica of XND so its source sits at na
-XNZ10 nZ1 gn vss vss sg13_lv_nmos w=2u l=40u m=10  ; signal sink, 1 nA; 20 um2 for 2.7% sigma(I); long L for gm/gds
+XNZ10 nZ1 gn vss vss sg13_lv_nmos w=1u l=20u m=10  ; signal sink, 1 nA; 20 um2 for 2.7% sigma(I); long L for gm/gds
 * Newton's starting guesses at tt, written by sizing/nodesets.py
-.nodeset v(a8)=0.251 v(b_cp)=0.137 v(b_gp)=0.141 v(b_vbp)=0.141 v(bp)={vdd-0.224} v(bt0)=0.157 v(bt1)=0.020 v(f1)={vdd-0.218}
+.nodeset v(a8)=0.252 v(b_cp)=0.137 v(b_gp)=0.141 v(b_vbp)=0.141 v(bp)={vdd-0.224} v(bt0)=0.157 v(bt1)=0.020 v(f1)={vdd-0.218}
 + v(f2)={vdd-0.218} v(m)={vdd/2-0.228} v(m0)=0.241 v(mx)={vdd/2-0.262} v(mz1)={vdd/2-0.262} v(na)=0.159 v(ne)={vdd/2-0.272} v(nx)=0.170
-+ v(nz1)=0.170 v(o1)={vdd/2+0.041} v(px)={vdd-0.239} v(pz1)={vdd-0.239} v(t)={vdd/2-0.002} v(t1)={vdd-0.278} v(tail)={vdd/2-0.145} v(vbp)={vdd-0.292}
++ v(nz1)=0.170 v(o1)={vdd/2+0.108} v(px)={vdd-0.239} v(pz1)={vdd-0.239} v(t)={vdd/2-0.002} v(t1)={vdd-0.278} v(tail)={vdd/2-0.145} v(vbp)={vdd-0.292}
 + v(xfb)={vdd/2-0.000}
 .ends ccii

@@ -2,7 +2,7 @@
 .subckt zneg gn gp zn vdd vss cn1 cn2 cp nb
 
 * A: eleven copies of the x-side sink, signal
-XNC0 nC gn vss vss sg13_lv_nmos w=2u l=40u m=11  ; ccii's sink unit
+XNC0 nC gn vss vss sg13_lv_nmos w=1u l=20u m=11  ; ccii's sink unit
 XNC1 mC cn1 nC vss sg13_lv_nmos w=4u l=1u m=11  ; first cascode, as in ccii
 XNC2 pd cn2 mC vss sg13_lv_nmos w=4u l=1u m=11  ; second cascode, as in ccii
 

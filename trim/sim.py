@@ -56,23 +56,35 @@ class Runner:
             for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
                 f.write(f"osdi {os.path.join(KIT_OSDI, name)}\n")
             f.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-        deck = os.path.join(self.dir, "trim_filter.sp")
+        self.header, self.netlist = header, netlist
+        self.log = open(os.path.join(self.dir, "ngspice_session.log"), "w")
+        self.proc = None
+        self.marker = 0
+        self._start(27.0)
+
+    def _start(self, temp):
+        """A session on the guesses of this process and supply at a temperature (DR28): 27 C, or the
+        run's own temperature where a file for it exists. Nodesets are read with the circuit, so a
+        new temperature needs a new session."""
+        if self.proc is not None:
+            self.close_session()
+        process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        guesses = os.path.join(ROOT, "spice", "nodesets", f"{process}_{self.vdd:.2f}v_{temp:g}c.inc")
+        if not os.path.exists(guesses):
+            guesses = os.path.join(ROOT, "spice", "nodesets", f"{process}_{self.vdd:.2f}v_27c.inc")
+        self.guess_temp = temp
+        deck = os.path.join(self.dir, f"trim_filter_{temp:g}c.sp")
         with open(deck, "w") as f:
             f.write(f"wallhum-notch trim bench: the filter at {os.environ.get('SIGNOFF_CORNER', '?')}\n")
-            f.write(header + "\n")
-            f.write(f".include {netlist}\n")
+            f.write(self.header + "\n")
+            f.write(f".include {self.netlist}\n")
             f.write(f".include {os.path.join(ROOT, 'benches', 'fixture.inc')}\n")
-            # the guesses of this process and supply at 27 C, where the trim is made (DR28)
-            guesses = os.path.join(ROOT, "spice", "nodesets",
-                                   f"{os.environ.get('SIGNOFF_PROCESS', 'tt')}_{self.vdd:.2f}v_27c.inc")
             if os.path.exists(guesses):
                 f.write(f".include {guesses}\n")
             f.write(".end\n")
-        self.log = open(os.path.join(self.dir, "ngspice_session.log"), "w")
         self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=self.dir, stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                      bufsize=1)
-        self.marker = 0
         reply = self._send("echo circuit read")
         errors = [ln for ln in reply if ln.lower().startswith("error")]
         if errors:
@@ -95,19 +107,26 @@ class Runner:
             out.append(ln)
         raise SimError("ngspice reply too long")
 
-    def close(self):
+    def close_session(self):
         if self.proc.poll() is None:
             self.proc.stdin.write("quit\n")
             self.proc.stdin.flush()
             self.proc.wait(timeout=60)
+
+    def close(self):
+        self.close_session()
         self.log.close()
 
     def _at(self, tag, code, rng, temp, commands):
         """Set code, range and temperature in place, run commands; check the reply; its figures."""
-        pins = "\n".join(f"alter @vt{k}[dc] = {self.vdd if (code >> k) & 1 else 0}" for k in range(5))
+        # code and range as parameters before the operating point, never pins altered between
+        # operating points (DR15); the reset also re-evaluates the trim legs' guesses for the code
+        if temp != self.guess_temp:
+            self._start(temp)
         reply = self._send(f"""echo "# {tag}"
-{pins}
-alter @vrng[dc] = {self.vdd if rng else 0}
+alterparam code={code}
+alterparam rng={rng}
+reset
 option temp={temp:g}
 {commands}""")
         if FALLBACK in "".join(reply):

@@ -24,7 +24,7 @@ gm-C ladder whose grounded capacitors are multiplied by 11 with second-generatio
 
 The filter is stable in time: every capacitance multiplier holds its operating point with its node at
 the node's real impedance (doc/failures.md 36, doc/blocks.md). Figures below come from the
-**schematic**, from `signoff sim` runs of single benches on commit 4a05b5d and later (8 cores, one
+**schematic**, from `signoff sim` runs of single benches on the final sizes (8 cores, one
 ngspice thread a run); the whole sign-off run of the final commit is the one CI makes, and its report
 (build/signoff/wallhum-notch/report.json) and its wall and CPU time lines (`CI: make test took ...`)
 are the record. The drawn core's figures come from the **extracted layout** (`signoff run
@@ -32,17 +32,19 @@ signoff/cmult_l.toml`). Limits are the specification's (locked rows) or the proj
 
 | row | limit | result | source, run |
 |---|---|---|---|
-| stability: largest o1 peak-to-peak, kicked, 0.25 ms at 0.5 us steps | <= 5 mV | 3.96 mV tt, 0.095 mV ff | schematic, stability bench |
-| one multiplier at 10 MOhm: phase and gain margin | >= 55 deg, >= 10 dB | 70.4 deg, 17.4 dB (tt); 73.7 deg, 17.9 dB (ff) | schematic, conveyor bench |
-| phase_margin, gain_margin: 20 loops in place, codes 0 and 31, both ranges | >= 50 deg, >= 10 dB | K1 112, K2 83, K3 94, KL 67, buffer 83 deg; 14.5 dB least (tt, code 0) | schematic, loop bench |
-| ripple_50 / ripple_60 | <= 1.6 dB | 1.23 / 1.24 dB tt, 1.42 dB ff (60 Hz) | schematic, ac bench |
-| depth_50 | >= 30 dB | 63.5 dB tt | schematic, ac bench |
-| startup (bias settled) | <= 50 ms | 11.2 ms tt, 12.3 ms ff | schematic, startup bench (helper run) |
-| offsets: every node and x - y, 50 samples | <= 15 mV | 15.7 mV in 1 of 50 (listed) | schematic, offsets bench |
+| stability: largest o1 peak-to-peak, kicked, 0.25 ms at 0.5 us steps | <= 5 mV | 0.024 mV tt, 0.027 mV ss | schematic, stability bench |
+| one multiplier at 10 MOhm: phase and gain margin | >= 55 deg, >= 10 dB | 70.3 deg, 16.3 dB (tt) | schematic, conveyor bench |
+| phase_margin, gain_margin: 20 loops in place, codes 0 and 31, both ranges | >= 50 deg, >= 10 dB | 66.9 deg, 14.6 dB least (tt) | schematic, loop bench |
+| ripple_50 / ripple_60 | <= 1.6 dB | 1.23 / 1.24 dB (tt) | schematic, ac bench |
+| depth_50 | >= 30 dB | 63.5 dB (tt) | schematic, ac bench |
+| offsets: every node and x - y, 50 samples | <= 15 mV | 18.7 mV in 1 of 50 (listed) | schematic, offsets bench |
 | ota_offset, buffer_offset (sigma) | <= 3 mV | 1.81 mV (300 samples), 0.98 mV (20) | schematic, ota and buffer benches |
 | bias_monotonic: least code step | >= 0.5% | 1.33 / 1.32 / 1.07% (tt/ss/ff) | schematic, bias bench |
-| cmult_l cap_ratio at 75 Hz | 11.00 +/- 1% | 11.078 / 11.075 / 11.104 (tt/ss/ff) | extracted layout, signoff/cmult_l.toml |
-| core_area (reported) | | 187,817 um2 | extracted layout |
+| cmult_l cap_ratio at 75 Hz | 11.00 +/- 1% | 11.073 / 11.077 / 11.084 (tt/ss/ff) | extracted layout, signoff/cmult_l.toml |
+| core_area (reported) | | 119,891 um2 | extracted layout |
+
+At ss the operating-point check of the ac and thd benches (code 16) reads 0.037 mV of drift in 50 us
+against its 0.02 mV bound, so those rows print no figure there (listed in signoff/pending).
 
 Earlier figures (notch after trim, drift, THD, power, noise) were last signed on the first landing's
 unstable filter and are re-made by the whole run on this commit. Everything not met or not built is

@@ -164,7 +164,9 @@ from the schematic unless said otherwise.
 45. **Conveyor NMOS sink units at 4x area** (1/20 to 2/40 in the x-side sink, the ten Z sinks and
     zneg's eleven copies, the gn diode and its driver as four units each, so the gn pole stays): Z
     error 0.36 to 0.18 nA, node sigma 5.2 mV, one sample out at 15.7 mV. It cost K1/KL's loss angle
-    with the node held at ff (0.099 to 0.168 deg) and about 0.6 uW.
+    with the node held at ff (0.099 to 0.168 deg) and about 0.6 uW, and, found only in the whole
+    run's loop bench, the in-place margins at tt (K2 12.6 deg, K1 26.6 deg, 6.2 dB least). Not kept:
+    the conveyor is back to its stabilized sizes.
 46. **PMOS source units at 4x area as well left the operating point unsolvable** at code 0 (gmin and
     source stepping failed at tt). Not kept.
 47. **Every filter operating point at ss failed after the OTA change,** and at any corner one 4-code
@@ -173,3 +175,6 @@ from the schematic unless said otherwise.
     code. Fix: sizing/nodesets.py finds each process, supply and temperature by continuation and
     writes guesses whose trim-leg nodes follow the code bits: 15 to 34 Newton iterations at codes 0,
     16 and 31 at ss.
+48. **The operating-point check refused true operating points at ss** (drift 0.045 mV in 50 us against
+    0.02 mV, offsets under 1 mV) in the whole run of the 4x conveyor. Seen with the margins of 45;
+    re-checked on the conveyor's stabilized sizes (signoff/pending says what was shown).
