@@ -83,7 +83,8 @@ def solve(process, vdd, temp, guess, folder, code=16, rng=0):
 
 def nodeset_lines(volts):
     """The .nodeset lines. A trim leg's switch nodes sit near vdd when its bit is off and at the on
-    leg's level when it is on, so they follow the code (the solution is at code 16, t4 alone on)."""
+    leg's level when it is on, so they follow the code (the solution is at code 16, t4 alone on), and
+    the range leg's follow rng."""
     items = []
     for k, v in sorted(volts.items()):
         leg = re.fullmatch(r"xf\.xbias\.([ds])([0-4])", k)
@@ -92,6 +93,9 @@ def nodeset_lines(volts):
             on = volts[f"xf.xbias.{leg.group(1)}4"]
             v = f"{{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})>0.5?{on:.5g}:vdd}}"
             items.append(f"v({k})={v}")
+        elif k == "xf.xbias.qr":
+            # the range leg: pulled up at rng = 0, on the cascode line pmc at rng = 1
+            items.append(f"v({k})={{rng>0.5?{volts['xf.xbias.pmc']:.5g}:{v:.5g}}}")
         else:
             items.append(f"v({k})={v:.5g}")
     return "".join(".nodeset " + " ".join(items[i:i + 8]) + "\n" for i in range(0, len(items), 8))

@@ -35,6 +35,8 @@ signoff/cmult_l.toml`). Limits are the specification's (locked rows) or the proj
 | stability: largest o1 peak-to-peak, kicked, 0.25 ms at 0.5 us steps | <= 5 mV | 0.024 mV tt, 0.027 mV ss | schematic, stability bench |
 | one multiplier at 10 MOhm: phase and gain margin | >= 55 deg, >= 10 dB | 70.3 deg, 16.3 dB (tt) | schematic, conveyor bench |
 | phase_margin, gain_margin: 20 loops in place, codes 0 and 31, both ranges | >= 50 deg, >= 10 dB | 66.9 deg, 14.6 dB least (tt) | schematic, loop bench |
+| notch_50 / notch_60 after the 27 C trim, every process and supply | <= 2% | 0.57 / 0.59% (tt), 0.57 / 0.45% (ss), 0.55 / 0.50% (ff) | schematic, trim bench |
+| drift_50 / drift_60, 0 and 70 C with the 27 C code | <= 5% | 2.55 / 2.56% (tt), 2.41 / 2.31% (ss), 2.75 / 1.81% (ff) | schematic, trim bench |
 | ripple_50 / ripple_60 | <= 1.6 dB | 1.23 / 1.24 dB (tt) | schematic, ac bench |
 | depth_50 | >= 30 dB | 63.5 dB (tt) | schematic, ac bench |
 | offsets: every node and x - y, 50 samples | <= 15 mV | 18.7 mV in 1 of 50 (listed) | schematic, offsets bench |
