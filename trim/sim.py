@@ -1,11 +1,11 @@
 """Run the filter in ngspice for a command bench (architecture section 5).
 
 One ngspice process on one thread in the bench's own folder ($SIGNOFF_DIR), driven through its pipe
-mode, so that the kit and the circuit are read once for the whole trim: the header signoff wrote
+mode, so that the kit is read once for each temperature's session: the header signoff wrote
 ($SIGNOFF_HEADER: models, corner, seed, vdd, the run's temperature), the cells ($SIGNOFF_NETLIST) and
 the project's fixture (benches/fixture.inc: 10 kOhm source following vcm, PTAT reference on temper,
-5 pF load, trim pins, nodesets). Each sweep sets the code, range and temperature in place and runs the
-AC sweep; the operating point of each code whose figures are printed is printed and checked
+5 pF load, trim pins, nodesets) and this process's operating-point guesses (spice/nodesets/). Each
+sweep sets the code and range as parameters, resets, sets the temperature and runs the AC sweep; the operating point of each code whose figures are printed is printed and checked
 (benches/oppoint.ngs, DR6). ngspice's own notice of a fallback to a transient operating point (read
 from every reply), an ngspice error, an operating point out of bounds or a missing output raises
 SimError, and the bench then exits non-zero.
@@ -118,9 +118,9 @@ class Runner:
         self.log.close()
 
     def _at(self, tag, code, rng, temp, commands):
-        """Set code, range and temperature in place, run commands; check the reply; its figures."""
-        # code and range as parameters before the operating point, never pins altered between
-        # operating points (DR15); the reset also re-evaluates the trim legs' guesses for the code
+        """Set code, range and temperature, run commands; check the reply; its figures. Code and
+        range are parameters set before the operating point, never pins altered between operating
+        points (DR15); the reset also re-evaluates the trim legs' guesses for the code."""
         if temp != self.guess_temp:
             self._start(temp)
         reply = self._send(f"""echo "# {tag}"
