@@ -11,7 +11,9 @@ held and the notch measured again there (drift). Prints, for rn = 50 and 60:
   notch16_rn_hz (code 16 at 27 C, when the search measured it),
   and at a run away from 27 C: notch_t_rn_hz, drift_signed_rn_pct, drift_rn_pct (magnitude);
 and temp_c, iref_na_at_<T> (the reference current simulated at each temperature, DR4), runs (AC
-sweeps used). The operating point of the code picked is printed and checked at each temperature.
+sweeps used), newton_ops, newton_sum and newton_max (operating points and their Newton iterations,
+the largest of any one: DR28's row), with each operating point's count on a comment line. The
+operating point of the code picked is printed and checked at each temperature.
 A code whose sweep does not bracket its notch is dropped and named; any failed simulation, invalid
 operating point or fallback to a transient operating point exits non-zero.
 """
@@ -79,6 +81,11 @@ def main():
         if iref is not None:
             print(f"iref_na_at_{temp:g} = {iref:.3f}")
     print(f"runs = {run.count}")
+    for tag, iterations in run.newton:
+        print(f"# newton {tag}: {iterations}")
+    print(f"newton_ops = {len(run.newton)}")
+    print(f"newton_sum = {sum(n for _, n in run.newton)}")
+    print(f"newton_max = {max(n for _, n in run.newton)}")
     run.close()
 
 

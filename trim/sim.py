@@ -5,10 +5,13 @@ mode, so that the kit is read once for each temperature's session: the header si
 ($SIGNOFF_HEADER: models, corner, seed, vdd, the run's temperature), the cells ($SIGNOFF_NETLIST) and
 the project's fixture (benches/fixture.inc: 10 kOhm source following vcm, PTAT reference on temper,
 5 pF load, trim pins, nodesets) and this process's operating-point guesses (spice/nodesets/). Each
-sweep sets the code and range as parameters, resets, sets the temperature and runs the AC sweep; the operating point of each code whose figures are printed is printed and checked
-(benches/oppoint.ngs, DR6). ngspice's own notice of a fallback to a transient operating point (read
-from every reply), an ngspice error, an operating point out of bounds or a missing output raises
-SimError, and the bench then exits non-zero.
+sweep sets the code and range as parameters, resets, sets the temperature and runs the AC sweep; the
+operating point of each code whose figures are printed is printed and checked (benches/oppoint.ngs,
+DR6). Every operating point's Newton iterations are counted (DR28): the reset zeroes ngspice's
+counts, and the one analysis after it adds its operating point's iterations to the total and its
+time steps' to the transient count. ngspice's own notice of a fallback to a transient operating point
+(read from every reply), an ngspice error, an operating point out of bounds, a missing count or a
+missing output raises SimError, and the bench then exits non-zero.
 """
 import os
 import re
@@ -20,6 +23,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
 FALLBACK = "Transient op started"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+ITERATIONS = re.compile(r"^(Total|Transient) iterations = (\d+)$")
 MAX_LINES = 200000      # a reply longer than this is a runaway: stop reading
 
 
@@ -51,6 +55,7 @@ class Runner:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.count = 0
+        self.newton = []    # (tag, Newton iterations) of every operating point, in order
         with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
             f.write("set num_threads=1\nset ng_nomodcheck\n")
             for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
@@ -128,12 +133,17 @@ alterparam code={code}
 alterparam rng={rng}
 reset
 option temp={temp:g}
-{commands}""")
+{commands}
+rusage totiter traniter""")
         if FALLBACK in "".join(reply):
             raise SimError(f"{tag}: ngspice fell back to a transient operating point (DR6)")
         errors = [ln.strip() for ln in reply if ln.lower().startswith("error")]
         if errors:
             raise SimError(f"{tag}: ngspice failed: {errors[0]}")
+        counts = dict(m.groups() for m in map(ITERATIONS.match, (ln.strip() for ln in reply)) if m)
+        if len(counts) != 2:
+            raise SimError(f"{tag}: ngspice printed no Newton iteration counts")
+        self.newton.append((tag, int(counts["Total"]) - int(counts["Transient"])))
         return parse_figures(reply)
 
     def check_op(self, code, rng, temp):
@@ -154,6 +164,9 @@ option temp={temp:g}
         self.count += 1
         tag = f"run{self.count:03d}_c{code}_r{rng}_t{temp:g}"
         out = os.path.join(self.dir, tag + ".txt")
+        # a sweep left by an earlier run in this folder must never be read as this one's
+        if os.path.exists(out):
+            os.remove(out)
         self._at(tag, code, rng, temp, f"""ac dec {per_decade} {f1:.6g} {f2:.6g}
 let hm = vm(out)
 wrdata {out} hm""")
