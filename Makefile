@@ -4,6 +4,7 @@
 #   make tables   regenerate the gm/ID tables (sizing/tables/) from ngspice
 #   make cases    regenerate the trim tests' inputs (tests/cases/)
 #   make layout   the drawn core: build/gds/cmult_l.gds and doc/cmult_l_layout.png
+#   make crossings  each block's bench at the crossing corners, outside CI: build/crossings/table.md
 CONFIG := signoff/wallhum-notch.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -21,7 +22,7 @@ $(PYTHON): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $(PYTHON)
 
-sim: $(PYTHON)
+sim: $(PYTHON) layout
 	mkdir -p build
 	signoff sim $(CONFIG) ac --corner tt --samples 0 | tee build/sim_ac.log
 	signoff sim $(CONFIG) power --corner tt | tee build/sim_power.log
@@ -42,11 +43,24 @@ tables: $(PYTHON)
 cases: $(PYTHON)
 	$(PYTHON) tests/cases/make_cases.py
 
-# the LVS view of the conveyor drops Vlb (0 V in use), so x and xfb are one net as drawn
+# Two simulations at a time. signoff sim exits 1 on a missed row, which the table judges against
+# signoff/pending, so only its other failures stop the target.
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
+CROSSING_BENCHES := ota conveyor bias buffer
+
+crossings: $(PYTHON) layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings/blocks \
+		| tee build/crossings/blocks.log || [ $$? -eq 1 ]
+	signoff sim signoff/cmult_l.crossings.toml cmult_l --corner $(CROSSINGS) -j 2 --out build/crossings/cmult_l \
+		| tee build/crossings/cmult_l.log || [ $$? -eq 1 ]
+	$(PYTHON) doc/crossings.py signoff/crossings.toml build/crossings/blocks "$(CROSSING_BENCHES)" \
+		signoff/cmult_l.crossings.toml build/crossings/cmult_l cmult_l | tee build/crossings/table.md
+
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/cmult_l.py build/gds/cmult_l.gds
-	sed -e '/^Vlb /d' -e 's/\bxfb\b/x/g' spice/ccii.sp > build/gds/ccii_drawn.sp
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/cmult_l.gds doc/cmult_l_layout.png 1000
 
 clean:

@@ -9,7 +9,7 @@ bib vdd ib i=10n*(temper+273.15)/300.15
 
 * ---- the block: n held at vcm, AC 1 V on the hold source
 vn n vcm 0
-XL n vcm ib vdd 0 cmult_l
+XL n vcm x x ib vdd 0 cmult_l
 
 * ---- reference: C_L' as drawn, four 63.93 um squares (MIM.g allows at most 5,625 um2 a device)
 vr r vcm 0

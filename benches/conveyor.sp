@@ -33,12 +33,13 @@ vya ya vcm 0
 iax 0 xa dc 0 ac 0
 vza za vcm 0
 vzna zna vcm 0
-XA ya xa za gna gpa cn1a cn2a cpa nba iba vda 0 ccii
+XA ya xa xa za gna gpa cn1a cn2a cpa nba iba vda 0 ccii lt=15u
 XZA gna gpa zna vdza 0 cn1a cn2a cpa nba zneg
 
 * ---- B: K1, C1' = 4 x 6.72 pF from n (top) to x (bottom), z on n; n driven (loss) or held (loop)
 vnb nb vcm 0
-XB vcm xb nb gnb gpb cn1b cn2b cpb nbb ibb vdb 0 ccii
+vlbb xb xbfb 0
+XB vcm xb xbfb nb gnb gpb cn1b cn2b cpb nbb ibb vdb 0 ccii lt=15u
 XC1B1 nb xb cap_cmim w=66.93u l=66.93u
 XC1B2 nb xb cap_cmim w=66.93u l=66.93u
 XC1B3 nb xb cap_cmim w=66.93u l=66.93u
@@ -46,14 +47,16 @@ XC1B4 nb xb cap_cmim w=66.93u l=66.93u
 
 * ---- L: KL, the drawn core cmult_l on nl
 vnl nl vcm 0
-XL nl vcm ibl vdl 0 cmult_l
+vlbl xl xlfb 0
+XL nl vcm xl xlfb ibl vdl 0 cmult_l
 
 * ---- C: K2 follower, y driven, C2' = 4 x 6.39 pF top plate on x, bottom on n1 held; Z+ and Z- held
 vyc yc vcm 0
 vn1c n1c vcm 0
 vzc zc vcm 0
 vznc znc vcm 0
-XC yc xc zc gnc gpc cn1c cn2c cpc nbc ibc vdc 0 ccii
+vlbc xc xcfb 0
+XC yc xc xcfb zc gnc gpc cn1c cn2c cpc nbc ibc vdc 0 ccii lt=15u
 XZC gnc gpc znc vdzc 0 cn1c cn2c cpc nbc zneg
 XC2C1 xc n1c cap_cmim w=65.27u l=65.27u
 XC2C2 xc n1c cap_cmim w=65.27u l=65.27u
@@ -63,13 +66,14 @@ XC2C4 xc n1c cap_cmim w=65.27u l=65.27u
 * ---- E: x-node capacitance not copied by the Z units (DR12): y driven, x open, z held
 vye ye vcm 0
 vze ze vcm 0
-XE ye xe ze gne gpe cn1e cn2e cpe nbe ibe vde 0 ccii
+XE ye xe xe ze gne gpe cn1e cn2e cpe nbe ibe vde 0 ccii lt=15u
 
 * ---- M: one grounded multiplier (K1's form, its x load as in the filter) with n at the node's real
 * impedance, 10 MOhm to vcm, and a 1 nA, 10 us kick (DR29); the ideal resistor stands for the OTAs
 vim vdd vdm 0
 bim vddb ibm i=10n*(temper+273.15)/300.15
-XM vcm xm nm gnm gpm cn1m cn2m cpm nbm ibm vdm 0 ccii
+vlbm xm xmfb 0
+XM vcm xm xmfb nm gnm gpm cn1m cn2m cpm nbm ibm vdm 0 ccii lt=15u
 XC1M1 nm xm cap_cmim w=66.87u l=66.87u
 XC1M2 nm xm cap_cmim w=66.87u l=66.87u
 XC1M3 nm xm cap_cmim w=66.87u l=66.87u
@@ -160,13 +164,13 @@ echo "k2_peak_db = $&pk"
 
 * ---- loops broken at vlb (Middlebrook voltage injection), n held
 alter @vyc[acmag] = 0
-alter @v.xb.vlb[acmag] = 1
-alter @v.xc.vlb[acmag] = 1
-alter @v.xl.xk.vlb[acmag] = 1
+alter @vlbb[acmag] = 1
+alter @vlbc[acmag] = 1
+alter @vlbl[acmag] = 1
 ac dec 40 1 10meg
-let tb = -v(xb)/v(xb.xfb)
-let tc = -v(xc)/v(xc.xfb)
-let tl = -v(xl.x)/v(xl.xk.xfb)
+let tb = -v(xb)/v(xbfb)
+let tc = -v(xc)/v(xcfb)
+let tl = -v(xl)/v(xlfb)
 let tbm = mag(tb)
 let tcm = mag(tc)
 let tlm = mag(tl)
@@ -193,9 +197,9 @@ echo "fc_k2_khz = $&fcck"
 echo "fc_kl_khz = $&fclk"
 
 * ---- Z output resistance, ten units, x open (I_x = 0), y at vcm
-alter @v.xb.vlb[acmag] = 0
-alter @v.xc.vlb[acmag] = 0
-alter @v.xl.xk.vlb[acmag] = 0
+alter @vlbb[acmag] = 0
+alter @vlbc[acmag] = 0
+alter @vlbl[acmag] = 0
 alter @vza[acmag] = 1
 alter @vzna[acmag] = 1
 ac lin 1 75 75
@@ -208,9 +212,9 @@ echo "znrout_gohm = $&znr"
 * the 10 pF at x, so the voltage injection alone is exact to well under 1%), then in time
 alter @vza[acmag] = 0
 alter @vzna[acmag] = 0
-alter @v.xm.vlb[acmag] = 1
+alter @vlbm[acmag] = 1
 ac dec 50 10 10meg
-let tm = -v(xm)/v(xm.xfb)
+let tm = -v(xm)/v(xmfb)
 let tmm = mag(tm)
 let tmp = 180/pi*cph(tm)
 meas ac fcm when tmm=1 fall=last
@@ -223,7 +227,7 @@ meas ac f180 when tmp=-180 cross=last
 meas ac g180 find tmm at=f180
 let gmm = -20*log10(g180)
 echo "mult_gm_db = $&gmm"
-alter @v.xm.vlb[acmag] = 0
+alter @vlbm[acmag] = 0
 tran 0.5u 200u 0 0.5u
 meas tran om pp v(xm.o1) from=150u to=200u
 meas tran nmpp pp v(nm) from=150u to=200u

@@ -35,24 +35,24 @@ foreach k 0 1 2 3
   reset
   source benches/oppoint.ngs
   if opok = 1
-    set lp = v.xf.xk1.vlb
+    set lp = v.xf.vlb1
     set vo = xf.x1
-    set vf = xf.xk1.xfb
+    set vf = xf.x1fb
     set name = k1_$case
     source benches/loopmeas.ngs
-    set lp = v.xf.xk2.vlb
+    set lp = v.xf.vlb2
     set vo = xf.x2
-    set vf = xf.xk2.xfb
+    set vf = xf.x2fb
     set name = k2_$case
     source benches/loopmeas.ngs
-    set lp = v.xf.xk3.vlb
+    set lp = v.xf.vlb3
     set vo = xf.x3
-    set vf = xf.xk3.xfb
+    set vf = xf.x3fb
     set name = k3_$case
     source benches/loopmeas.ngs
-    set lp = v.xf.xkl.xk.vlb
-    set vo = xf.xkl.x
-    set vf = xf.xkl.xk.xfb
+    set lp = v.xf.vlbl
+    set vo = xf.xl
+    set vf = xf.xlfb
     set name = kl_$case
     source benches/loopmeas.ngs
     set lp = v.xf.xbuf.vlb

@@ -8,7 +8,7 @@ Ikn1 0 xf.n1 dc 0 pulse(0 1n 60u 0.1u 0.1u 10u 1)
 Iknl 0 xf.nl dc 0 pulse(0 1n 100u 0.1u 0.1u 10u 1)
 Ikn3 0 xf.n3 dc 0 pulse(0 1n 140u 0.1u 0.1u 10u 1)
 .control
-save xf.xk1.o1 xf.xk2.o1 xf.xk3.o1 xf.xkl.xk.o1 xf.n1 xf.nl xf.n3 xf.x1 xf.x2 xf.x3 xf.xkl.x out vcm vdd
+save xf.xk1.o1 xf.xk2.o1 xf.xk3.o1 xf.xkl.xk_o1 xf.n1 xf.nl xf.n3 xf.x1 xf.x2 xf.x3 xf.xl out vcm vdd
 set worst = 0
 set ncase = 0
 foreach k 0 1
@@ -30,7 +30,7 @@ foreach k 0 1
     meas tran pk1 pp v(xf.xk1.o1) from=200u to=250u
     meas tran pk2 pp v(xf.xk2.o1) from=200u to=250u
     meas tran pk3 pp v(xf.xk3.o1) from=200u to=250u
-    meas tran pkl pp v(xf.xkl.xk.o1) from=200u to=250u
+    meas tran pkl pp v(xf.xkl.xk_o1) from=200u to=250u
     let o1pp = 1000*max(max(pk1, pk2), max(pk3, pkl))
     echo "o1_pp_mv_$case = $&o1pp"
     let tmp = max(o1pp, $worst)

@@ -112,34 +112,33 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
    * - DR13
      - the ripple window ends at a coarse-grid notch; MIN and MAX see only grid points
      - medium
-     - window at exactly 0.8 times the fitted notch, end value interpolated; ideal-ladder test
-     - not built
-     - open
+     - window at exactly 0.8 times the fitted notch, end value interpolated (benches/acmeas.ngs)
+     - tests/test_deck_steps.py: the ac deck's measures on the ideal prototype ladder read 1.249 dB within 0.01 dB
+     - closed
    * - DR14
      - in-deck trims take a raw minimum, accept edges, stop in silence; power at code 16
      - medium
-     - the trim procedure's rule in the decks; power at the trimmed code
-     - not built
-     - open
+     - the decks' 27 C trim follows the trim procedure's rule (benches/trim27.ngs, trimpick.ngs, notchfit.ngs): |H|^2 fitted, edges and a falling code law refused, out of steps fails loudly; each deck prints its code; power at the trimmed code
+     - tests/test_deck_steps.py (six code-law cases on the ideal ladder); ac, thd, power print code_50, code_60
+     - closed
    * - DR15
      - altering pins between operating points voids mismatch sample 29
      - medium
-     - codes as parameters before each operating point (done in loop and stability; not yet in ac,
-       whose 27 C trim sets the temperature in a way a reset undoes)
-     - ac with 50 samples
-     - open for ac
+     - code, range and the sine are parameters set before every operating point, each followed by a reset (ac, thd, power, noise, loop, stability, startup, trim)
+     - ac with 50 samples (depth_50_mismatch, depth_60_mismatch)
+     - closed: 50 of 50 samples give figures at tt (ac, signoff sim, drawn core extracted)
    * - DR16
      - node offsets up to 22 mV under mismatch, bounded by no row
      - medium
      - a row: every node and x - y within 15 mV in each of 50 samples
-     - not built
-     - open
+     - offsets (50 samples)
+     - open: 21.2 mV in 2 of 50 samples at tt (signoff/pending)
    * - DR17
      - start-up never simulated
      - high
-     - benches/startup.sp, vdd and iref ramped from 0 with uic
-     - startup (locked row)
-     - open
+     - benches/startup.sp: vdd, iref and the pins ramped from 0 with uic at 0.5 us steps; the ladder's decay from the state power-up reached at 100 us steps; a loop resting at zero current would get a start-up device (none found)
+     - startup (locked row bias_settle_ms; project row startup_ladder)
+     - closed: see the README's table
    * - DR18
      - the 40 uV stretch row is out of reach; per-device noise totals misread
      - low
@@ -156,9 +155,9 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
    * - DR20
      - schematics carry no wire or plate loads
      - medium
-     - spice/wires.sp
-     - not built
-     - open
+     - spice/wires.sp: estimated plate and route loads with their reasons, included by every filter deck; the drawn core carries its own, extracted
+     - every filter bench
+     - closed
    * - DR21
      - loops at code 16 only; the K2 crossing through the ladder unargued
      - medium
@@ -187,14 +186,14 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
      - 6 mV sigma per node passes the 15 mV row in all 50 samples 29% of the time
      - medium
      - budget 4.3 mV a node; block offset rows
-     - buffer_offset (0.98 mV sigma); ota_offset (4.87 mV against 3)
-     - open: OTA offset and conveyor areas
+     - ota_offset (1.81 mV sigma, 50 samples), buffer_offset (0.98 mV); offsets
+     - open with DR16: block budgets met, node budget not
    * - DR26
      - start-up within 50 ms is shorter than the ladder's decay
      - medium
-     - bias by 50 ms; ladder at t_bias + 4 decay times
-     - not built
-     - open
+     - bias by 50 ms (bias_settle_ms, the last time any bias line, vcm, x - y or the supply current is out of its band over power-up and the ladder's decay); ladder at t_bias + 4 decay times (startup_ladder)
+     - startup at every corner, range 0 code 0 and range 1 code 31
+     - closed
    * - DR27
      - the output-noise target lay below the technique's white floor
      - low
@@ -204,13 +203,12 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
    * - DR28
      - tt nodesets do not reach ss or ff
      - medium
-     - nodesets per corner; iterations row
-     - not built
-     - open
+     - nodesets per process, supply and temperature from sizing/nodesets.py; Newton-iterations row
+     - trim (newton_iterations <= 100; 36 at ss); ac, thd, power, noise print theirs (benches/newton.py)
+     - closed
    * - DR29
      - every multiplier oscillates at 80 to 100 kHz with its node at its real impedance
      - high
-     - 10 pF from x to vss in K1, K3, KL; 2 pF from x2 to n3; C_c 3 pF, R_t about 28 MOhm
+     - 10 pF from x to vss in K1, K3, KL; 2 pF from x2 to n3; C_c 3 pF; R_t about 21 MOhm in K1 to K3 and 14 MOhm in the drawn core (doc/failures.md 53, 55)
      - stability row at every corner; mult_pm, mult_gm, mult_still (conveyor); loop with gain margin
-     - closed: o1 within 0.6 mV at tt, ss, ff (stability, signoff sim); K2's follower bandwidth
-       with n1 held fell to 2.4 kHz (open)
+     - closed: o1 within 0.28 mV at tt, ss, ff (stability, signoff sim, drawn core extracted); loops 54.0 deg and 15.6 dB least (loop); K2's follower bandwidth with n1 held 2.1 kHz (open)

@@ -10,16 +10,15 @@ sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 # devices: kind, w (um, one unit), l (um), m, drain, gate, source; bodies on vdd (pmos) and vss (nmos)
-# Copied from spice/ccii.sp with its ports renamed as spice/cmult_l.sp wires them (z is n). Vlb is 0 V in
-# use, so xfb is drawn as x. A device with m is one PCell of m fingers. The Z stack (m=10 in the netlist)
+# Copied from spice/ccii.sp with its ports renamed as spice/cmult_l.sp wires them (z is n). xfb, the M2
+# gate, is a port of its own: the filter joins it to x through its loop probe. A device with m is one PCell of m fingers. The Z stack (m=10 in the netlist)
 # is drawn as Z_UNITS separate units whose middle nodes pZ1, mZ1 and nZ1 are tied, as the merged netlist has them.
 DEVICES = {
     "MB0c": ("n", 2, 10, 1, "ib", "ib", "nb"),
     "MB0": ("n", 1, 10, 2, "nb", "nb", "vss"),
     "MT": ("n", 1, 10, 6, "tail", "nb", "vss"),
     "MC_t": ("n", 1, 10, 1, "t", "ib", "bt0"),
-    "MLt_0": ("n", 1, 10, 1, "bt0", "nb", "bt1"),
-    "MLt_1": ("n", 1, 10, 1, "bt1", "nb", "vss"),
+    "MLt": ("n", 1, 10, 1, "bt0", "nb", "vss"),
     "MC_vbp": ("n", 1, 10, 1, "vbp", "ib", "b_vbp"),
     "ML_vbp": ("n", 1, 10, 1, "b_vbp", "nb", "vss"),
     "MC_gp": ("n", 1, 10, 1, "gp", "ib", "b_gp"),
@@ -37,7 +36,7 @@ DEVICES = {
     "NE": ("n", 4, 1, 2, "cn2", "cn2", "ne"),
     "NSE": ("n", 0.3, 150, 1, "ne", "cn2", "na"),
     "M1": ("n", 4, 2, 1, "f1", "y", "tail"),
-    "M2": ("n", 4, 2, 1, "f2", "x", "tail"),
+    "M2": ("n", 4, 2, 1, "f2", "xfb", "tail"),
     "P3": ("p", 2, 10, 7, "f1", "vbp", "vdd"),
     "P4": ("p", 2, 10, 7, "f2", "vbp", "vdd"),
     "P5": ("p", 10, 2, 1, "m", "cp", "f1"),
@@ -77,10 +76,10 @@ ROWS = [
     ["PG", "PB1", "PB5", "PB6", "PS", "PD", "Pb", "PT1", "PT2"],
     ["P3", "P5", "P6", "P4"],
     ["M1a", "M2a", "M2b", "M1b", "MT", "N9", "N7", "N8", "N10", "NG", "ND", "NE", "NS"],
-    ["MB0c", "MB0", "MC_t", "MLt_0", "MLt_1", "MC_vbp", "ML_vbp", "MC_gp", "ML_gp", "MC_cp", "ML_cp", "NSE"],
+    ["MB0c", "MB0", "MC_t", "MLt", "MC_vbp", "ML_vbp", "MC_gp", "ML_gp", "MC_cp", "ML_cp", "NSE"],
 ]
 HALVES = {"M1a": "M1", "M1b": "M1", "M2a": "M2", "M2b": "M2"}  # the input pair as ABBA, each half w/2
-PORTS = ["n", "y", "ib", "vdd", "vss"]
+PORTS = ["n", "y", "x", "xfb", "ib", "vdd", "vss"]
 
 LAYERS = {"poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "via1": (19, 0), "via2": (29, 0), "m3": (30, 0),
           "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}

@@ -98,6 +98,10 @@ def nodeset_lines(volts):
             items.append(f"v({k})={{rng>0.5?{volts['xf.xbias.pmc']:.5g}:{v:.5g}}}")
         else:
             items.append(f"v({k})={v:.5g}")
+            # the drawn core's inner nets as its extracted netlist names them (xk/o1 is xk_o1)
+            inner = re.fullmatch(r"xf\.xkl\.xk\.([^.]+)", k)
+            if inner:
+                items.append(f"v(xf.xkl.xk_{inner.group(1)})={v:.5g}")
     return "".join(".nodeset " + " ".join(items[i:i + 8]) + "\n" for i in range(0, len(items), 8))
 
 

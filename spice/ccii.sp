@@ -1,12 +1,11 @@
 * ccii: CCII+ with ten Z+ units (wallhum-notch)
-.subckt ccii y x z gn gp cn1 cn2 cp nb ib vdd vss
+.subckt ccii y x xfb z gn gp cn1 cn2 cp nb ib vdd vss lt=10u
 * ---- bias: ib into a stacked diode; every leg a cascoded copy of the nb unit (5 nA)
 XMB0c ib ib nb vss sg13_lv_nmos w=2u l=10u  ; cascode diode: ib = 2 vgs gives the bias mirrors a cascode gate
 XMB0 nb nb vss vss sg13_lv_nmos w=1u l=10u m=2  ; nb unit, 5 nA (NMOS current is not proportional to W here: ratios by unit count)
 XMT tail nb vss vss sg13_lv_nmos w=1u l=10u m=6  ; tail, 6 units = 30 nA: gm1 = 0.58 uS for the K2 bandwidth
 XMC_t t ib bt0 vss sg13_lv_nmos w=1u l=10u  ; cascode of the t leg
-XMLt_0 bt0 nb bt1 vss sg13_lv_nmos w=1u l=10u  ; two nb units in series: I_t ~ 2.5 nA, tracks ib
-XMLt_1 bt1 nb vss vss sg13_lv_nmos w=1u l=10u
+XMLt bt0 nb vss vss sg13_lv_nmos w=1u l={lt}  ; I_t ~ 5 nA at lt = 10u (one nb unit: KL), ~3.3 nA at 15u (K1 to K3, their ladder crossings); tracks ib
 XMC_vbp vbp ib b_vbp vss sg13_lv_nmos w=1u l=10u  ; cascode
 XML_vbp b_vbp nb vss vss sg13_lv_nmos w=1u l=10u  ; 5 nA into the fold bias diode
 XMC_gp gp ib b_gp vss sg13_lv_nmos w=1u l=10u  ; cascode
@@ -37,10 +36,9 @@ XN10 o1 m a8 vss sg13_lv_nmos w=4u l=1u  ; mirror output cascode
 * ---- gate-line driver and compensation
 XPb gn o1 vdd vdd sg13_lv_pmos w=0.15u l=8u  ; drives gn; dense so o1 stays >= 0.12 V under f2 at ff, small for C(o1)
 XNG gn gn vss vss sg13_lv_nmos w=6u l=2u  ; gn diode, ~20 nA: gn pole gm/C(gn) ~ 150 kHz with zneg's copies on gn
-XCc o1 t cap_cmim w=44.72u l=44.72u  ; C_c 3 pF: zero 1/(2 pi R_t C_c) ~ 2 kHz, under the multiplier crossover (10 to 30 kHz)
-XPT1 t1 t1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u  ; R_t: two PMOS diodes at I_t, 2/gm ~ 28 MOhm; tiny for little C at t
+XCc o1 t cap_cmim w=44.72u l=44.72u  ; C_c 3 pF: zero 1/(2 pi R_t C_c) ~ 4 kHz at lt = 10u, ~2.5 kHz at 15u, under the multiplier crossover
+XPT1 t1 t1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u  ; R_t: two PMOS diodes at I_t, 2/gm ~ 14 MOhm at lt = 10u (drawn wiring), ~21 MOhm at 15u
 XPT2 t t t1 vdd sg13_lv_pmos w=0.15u l=0.5u  ; second diode of R_t
-Vlb x xfb 0  ; loop-break probe (0 V in use)
 * ---- output pair at x and ten Z+ units, identical stacks on gp/cp and gn/cn1/cn2
 XPX0 pX gp vdd vdd sg13_lv_pmos w=2u l=10u  ; standing source, 1 nA; 20 um2 for 1.4% sigma(I); same unit everywhere on gp
 XPX1 x cp pX vdd sg13_lv_pmos w=1u l=2u  ; cascode, 2 nA/sq like XPD so its source sits at bp
@@ -53,8 +51,7 @@ XNZ12 z cn2 mZ1 vss sg13_lv_nmos w=4u l=1u m=10  ; second cascode: NMOS gds/ID i
 XNZ11 mZ1 cn1 nZ1 vss sg13_lv_nmos w=4u l=1u m=10  ; first cascode, replica of XND so its source sits at na
 XNZ10 nZ1 gn vss vss sg13_lv_nmos w=1u l=20u m=10  ; signal sink, 1 nA; 20 um2 for 2.7% sigma(I); long L for gm/gds
 * Newton's starting guesses at tt, written by sizing/nodesets.py
-.nodeset v(a8)=0.252 v(b_cp)=0.137 v(b_gp)=0.141 v(b_vbp)=0.141 v(bp)={vdd-0.224} v(bt0)=0.157 v(bt1)=0.020 v(f1)={vdd-0.218}
+.nodeset v(a8)=0.252 v(b_cp)=0.137 v(b_gp)=0.141 v(b_vbp)=0.141 v(bp)={vdd-0.224} v(bt0)=0.157 v(f1)={vdd-0.218}
 + v(f2)={vdd-0.218} v(m)={vdd/2-0.228} v(m0)=0.241 v(mx)={vdd/2-0.262} v(mz1)={vdd/2-0.262} v(na)=0.159 v(ne)={vdd/2-0.272} v(nx)=0.170
 + v(nz1)=0.170 v(o1)={vdd/2+0.108} v(px)={vdd-0.239} v(pz1)={vdd-0.239} v(t)={vdd/2-0.002} v(t1)={vdd-0.278} v(tail)={vdd/2-0.145} v(vbp)={vdd-0.292}
-+ v(xfb)={vdd/2-0.000}
 .ends ccii

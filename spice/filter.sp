@@ -1,22 +1,4 @@
-* filter: wallhum-notch top level. Wiring and the cap_cmim devices only (architecture section 2).
-*
-* Ports: in out vcm iref t0 t1 t2 t3 t4 rng vdd vss
-*   in    signal input, DC at vcm, driven from 10 kOhm by the stage before
-*   out   buffered output (n3), loaded by 5 pF
-*   vcm   signal common mode, made in bias (vdd/2) and exported so the driving stage can sit on it
-*   iref  100 nA PTAT reference current, flowing in from the supply side
-*   t4..t0 trim code (t0 LSB), rng range bit (0: 50 Hz, 1: 60 Hz): static CMOS levels, 1 = vdd
-*
-* Prototype: doubly terminated elliptic ladder, R = 1, C1 = C3 = 1.4922, L2 = 0.4547, C2 = 1.4198;
-* notch at 1.24458 f0. Every resistor is one ota unit (gm = 50 nS at code 16, 50 Hz range).
-* Node equations (gm = 1):
-*   n1: 2 in - n1 - 3 nl = s C1 n1 + s C2 (n1 - n3)
-*   nl: n1 - n3 = s 3 C_L nl               (I_L = 3 nl, so L2 = C_L; nl scaled x3, DR2)
-*   n3: 3 nl - n3 = s C3 n3 + s C2 (n3 - n1)
-* Each capacitor is 11 times its cap_cmim: the conveyor's ten Z units sink ten times the capacitor
-* current from the node it serves. Sizes from `python3 sizing/caps.py` (four devices each, MIM.g).
-* C2 is the floating multiplier of DR1: one C2' from x2 (top plate) to n1 (bottom plate, DR3), K2's x2
-* following n3, ten Z+ into n1 and eleven Z- (zneg) into n3.
+* filter: wallhum-notch top level, wiring and capacitors
 .subckt filter in out vcm iref t0 t1 t2 t3 t4 rng vdd vss
 
 * ---- bias: eleven trimmed OTA currents, four conveyor currents, the buffer's, vcm
@@ -43,7 +25,7 @@ Xu5c nl vcm n3 ibo10 vdd vss ota
 Xu6 vcm n3 n3 ibo11 vdd vss ota
 
 * ---- K1: C1 = 295.6 pF at n1 as 11 x 26.87 pF; y at vcm, x1 a virtual ground (bottom plates on x1)
-Xk1 vcm x1 n1 gn1 gp1 cn1_1 cn2_1 cp1 nb1 ibk1 vdd vss ccii
+Xk1 vcm x1 x1fb n1 gn1 gp1 cn1_1 cn2_1 cp1 nb1 ibk1 vdd vss ccii lt=15u
 XC1a n1 x1 cap_cmim w=66.87u l=66.87u
 XC1b n1 x1 cap_cmim w=66.87u l=66.87u
 XC1c n1 x1 cap_cmim w=66.87u l=66.87u
@@ -52,7 +34,7 @@ XCx1a x1 vss cap_cmim w=57.6u l=57.6u
 XCx1b x1 vss cap_cmim w=57.6u l=57.6u
 
 * ---- K3: C3 = 295.6 pF at n3, as K1
-Xk3 vcm x3 n3 gn3 gp3 cn1_3 cn2_3 cp3 nb3 ibk3 vdd vss ccii
+Xk3 vcm x3 x3fb n3 gn3 gp3 cn1_3 cn2_3 cp3 nb3 ibk3 vdd vss ccii lt=15u
 XC3a n3 x3 cap_cmim w=66.87u l=66.87u
 XC3b n3 x3 cap_cmim w=66.87u l=66.87u
 XC3c n3 x3 cap_cmim w=66.87u l=66.87u
@@ -61,18 +43,27 @@ XCx3a x3 vss cap_cmim w=57.6u l=57.6u
 XCx3b x3 vss cap_cmim w=57.6u l=57.6u
 
 * ---- KL: C_L = 270.2 pF at nl (the drawn core: conveyor and its 24.56 pF inside)
-Xkl nl vcm ibk4 vdd vss cmult_l
+Xkl nl vcm xl xlfb ibk4 vdd vss cmult_l
 
 * ---- K2: C2 = 281.2 pF floating n1-n3. x2 follows n3; top plates on x2, bottom plates on n1, so
 * that x2 carries no plate parasitic (DR3); ten Z+ into n1, zneg's eleven Z- into n3 on K2's gate,
 * cascode and bias lines (gn2 gp2 cn1_2 cn2_2 cp2 nb2); K1's and K3's such lines stay internal
-Xk2 n3 x2 n1 gn2 gp2 cn1_2 cn2_2 cp2 nb2 ibk2 vdd vss ccii
+Xk2 n3 x2 x2fb n1 gn2 gp2 cn1_2 cn2_2 cp2 nb2 ibk2 vdd vss ccii lt=15u
 Xzn gn2 gp2 n3 vdd vss cn1_2 cn2_2 cp2 nb2 zneg
 XC2a x2 n1 cap_cmim w=65.22u l=65.22u
 XC2b x2 n1 cap_cmim w=65.22u l=65.22u
 XC2c x2 n1 cap_cmim w=65.22u l=65.22u
 XC2d x2 n1 cap_cmim w=65.22u l=65.22u
 XCxy x2 n3 cap_cmim w=36.5u l=36.5u
+
+* ---- estimated wire and plate loads (DR20); the drawn core carries its own
+Xwires n1 nl n3 x1 x2 x3 vss wires
+
+* ---- follower loop probes, x to the M2 gate: 0 V in use, AC in the loop bench
+Vlb1 x1 x1fb 0
+Vlb2 x2 x2fb 0
+Vlb3 x3 x3fb 0
+Vlbl xl xlfb 0
 
 * ---- output buffer: unity gain from n3, 5 pF load outside
 Xbuf n3 out ibb vdd vss buffer

@@ -18,13 +18,40 @@ about 650 this way.
 | bias | 353 | 73 |
 | buffer | 34 | 8 |
 
+## filter
+
+spice/filter.sp is the top level: wiring, the cap_cmim devices and the conveyors' loop probes. It
+follows the doubly terminated elliptic prototype (R = 1, C1 = C3 = 1.4922, L2 = 0.4547, C2 = 1.4198,
+notch at 1.24458 f0). Every resistor is one ota unit (gm = 50 nS at code 16, 50 Hz range), and each
+capacitor is eleven times its cap_cmim devices, since a conveyor's ten Z units sink ten times the
+capacitor's current from the node it serves. The node equations, with gm = 1, are:
+
+    n1: 2 in - n1 - 3 nl = s C1 n1 + s C2 (n1 - n3)
+    nl: n1 - n3 = s 3 C_L nl            (I_L = 3 nl, so L2 = C_L, nl scaled by 3)
+    n3: 3 nl - n3 = s C3 n3 + s C2 (n3 - n1)
+
+C2 floats between n1 and n3. K2's x2 follows n3 and carries the top plates of C2', the bottom plates
+sit on n1, ten Z+ units feed n1 and zneg's eleven Z- units feed n3. Capacitor sizes come from
+`python3 sizing/caps.py` (four devices each, MIM.g).
+
+| port | description |
+|---|---|
+| in | signal input, DC at vcm, driven from 10 kOhm |
+| out | buffered output (n3), loaded by 5 pF |
+| vcm | signal common mode (vdd/2), made in bias and exported for the driving stage |
+| iref | 100 nA PTAT reference, flowing in from the supply side |
+| t4..t0 | trim code, t0 the LSB, static CMOS levels (1 = vdd) |
+| rng | range bit (0: 50 Hz, 1: 60 Hz) |
+| vdd, vss | supply |
+
 ## ccii
 
 The conveyor is a CCII+ with ten Z+ units. A folded-cascode first stage (NMOS pair XM1/XM2, PMOS fold
 XP3/XP4 with cascodes XP5/XP6, NMOS cascode mirror XN7 to XN10) drives o1. o1 drives XPb, whose
 current sets the gate line gn through the diode XNG. gn drives the x-side NMOS sink XNX0 and every
-copy of it, while the PMOS sources sit on the static line gp (1 nA a unit). The follower closes x to
-xfb through the 0 V probe Vlb. The Z array copies the x-side pair on the same gate and cascode lines,
+copy of it, while the PMOS sources sit on the static line gp (1 nA a unit). The follower's feedback
+input xfb (the M2 gate) is a port: the filter joins it to x through a 0 V probe (Vlb1 to Vlb3, Vlbl in
+spice/filter.sp), where the loop bench breaks each loop. The block holds no ideal element. The Z array copies the x-side pair on the same gate and cascode lines,
 so signal and standing currents copy alike and I_z = +10 I_x. It draws about 136 nA at tt,
 the 10 nA ib included (conveyor bench).
 
@@ -32,6 +59,7 @@ the 10 nA ib included (conveyor bench).
 |---|---|
 | y | follower input, high impedance |
 | x | follower output and current input |
+| xfb | follower feedback input (M2 gate), joined to x outside |
 | z | ten Z+ units, I_z = +10 I_x, both currents taken into the pins |
 | gn | signal gate line of the NMOS sinks (x side, Z units, zneg's copies) |
 | gp | static gate line of the PMOS sources |
@@ -40,14 +68,24 @@ the 10 nA ib included (conveyor bench).
 | ib | 10 nA PTAT line from bias, into a stacked NMOS diode |
 | vdd, vss | supply |
 
+Parameter: lt, the length of the I_t unit that sets R_t (default 10u, the drawn core; 15u in K1 to K3).
+
 gn, gp, cn1, cn2, cp and nb are ports because zneg must copy K2's output pair on exactly the same
 lines. They are left open in K1, K3 and KL.
 
 ### The multiplier loop
 
 The follower is two integrators with a zero. C_c (3 pF) at o1 reaches vdd through two stacked PMOS
-diodes XPT1/XPT2 at I_t, so R_t = 2 n U_T / I_t, about 28 MOhm. I_t comes from two nb units in
-series (about 2.5 nA), so it tracks ib and R_t stays flat over temperature.
+diodes XPT1/XPT2 at I_t, so R_t = 2 n U_T / I_t. I_t is one NMOS unit on nb (XMLt), so it tracks ib
+and R_t stays flat over temperature; the unit's length is the block's one parameter, lt. Above the
+zero the first stage's gain is gm1 R_t, and R_t with the capacitance at o1 and t makes the next pole.
+The drawn core puts about 100 fF on gn, 45 fF on o1 (its coupling to gn included) and 32 fF on t
+(C_c's bottom plate). With R_t at 28 MOhm that pole fell near 50 kHz, and KL's margin in place fell
+from 67 deg on the schematic to 33 deg on the extracted core (doc/failures.md 53), so the drawn core
+has lt = 10u: I_t about 5 nA, R_t about 14 MOhm, zero near 4 kHz. K1, K2 and K3 cross unity through
+the ladder near 1.3 kHz, where that zero comes too late: they fell to 42 deg at ff (doc/failures.md
+55), so they have lt = 15u: R_t about 21 MOhm, zero near 2.5 kHz, which also keeps the multiplied
+capacitor's loss under 0.1 deg at the ff crossings (entry 51).
 
 The load at x is what sets the loop, and it is not C'. With the node n free, the Z copies make n
 follow x, and the follower sees
@@ -61,13 +99,22 @@ x is a virtual ground, so the current in that capacitor is only the follower's e
 load x2 to ground (DR3), so it gets 2 pF from x2 to its own input n3 instead, which carries only
 the tracking error x2 - n3.
 
-| loop (conveyor and loop benches, tt) | phase margin | gain margin | crossover |
+| loop (conveyor and loop benches, tt, code 0, 50 Hz range) | phase margin | gain margin | crossover |
 |---|---|---|---|
-| one K1-type multiplier, n to vcm through 10 MOhm | 70 deg | 16.3 dB | 30 kHz |
-| K1 in place | 112 deg | 16.5 dB | 19 kHz |
-| K2 in place | 83 deg | 14.5 dB | |
-| K3 in place | 94 deg | 17.9 dB | |
-| KL in place | 67 deg | 15.9 dB | 30 kHz |
+| one K1-type multiplier (lt = 15u), n to vcm through 10 MOhm | 77 deg | 21.6 dB | 19 kHz |
+| K1 in place | 68 deg | 23.6 dB | 1.4 kHz and above |
+| K2 in place | 67 deg | 20.5 dB | 1.3 kHz and above |
+| K3 in place | 69 deg | 24.1 dB | 1.4 kHz and above |
+| KL in place, drawn core extracted | 54 deg | 16.0 dB | 14 kHz |
+
+The least over the 20 loops of each corner: 54.3 deg and 16.0 dB at tt, 54.0 deg and 15.6 dB at ss,
+55.0 deg and 19.6 dB at ff, each KL's (loop bench, signoff sim, drawn core extracted, the other blocks
+from their schematics with the wire loads of spice/wires.sp).
+
+K1, K2 and K3 in place cross unity three times: once near 1.4 kHz, where the ladder's nodes still
+look like the held case, and twice more above. The margin given is the least over the crossings
+above 600 Hz. These figures are from `signoff sim` runs of the conveyor and loop benches on this
+commit's sizes, schematic except KL.
 
 With n held (the conveyor bench's gain and loss cases) the same loop has little margin, because the
 load is then 25 pF. That case never occurs in the filter, and the bench only uses it in AC.
@@ -100,8 +147,10 @@ vdsat + 46 mV.
 ## cmult_l
 
 cmult_l is KL, the conveyor with its 24.56 pF C_L' at the gyrator node nl, and the block that will be
-drawn. Its ports are n (nl, the top plates and z), y (vcm), ib, vdd and vss. x stays inside, with the
-bottom plates of C_L' and the 10 pF x load, since x is a virtual ground. n sees 11 C_L' = 270.2 pF.
+drawn. Its ports are n (nl, the top plates and z), y (vcm), x (the bottom plates of C_L' and the
+10 pF x load, a virtual ground), xfb (the follower's M2 gate), ib, vdd and vss. The filter joins x to
+xfb through its probe Vlbl, so the loop bench breaks KL's loop on the drawn core as on the schematic.
+n sees 11 C_L' = 270.2 pF.
 
 ## zneg
 
@@ -427,3 +476,52 @@ merged netlist), inp at vcm -75 mV and +75 mV. Each entry is vds (vdsat) in mV, 
 | M6 | second stage | 615 (102) | 465 (102) |
 | M7 | sink | 465 (98) | 615 (98) |
 
+## Crossings
+
+The locked corners pair slow transistors with a cold, low supply and worst-case passives, and fast
+transistors with a hot, high supply and best-case passives. A block that leans on one of those
+pairings would pass them and still fail in the field, so we run each block's own bench once more at
+four corners that break them. They are written once in signoff/crossings.corners.toml, and
+signoff/crossings.toml and signoff/cmult_l.crossings.toml add them to the sign-off configurations, so
+every block row is judged there exactly as it is signed off. The mismatch rows (ota_offset,
+buffer_offset) run their own 50 and 20 samples at each crossing.
+
+| corner | MOS | vdd | temp | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold | ss | 1.08 V | 0 C | typical |
+| ff_hot_low | ff | 1.08 V | 70 C | typical |
+| ss_bcs | ss | 1.08 V | 0 C | bcs |
+| ff_wcs | ff | 1.32 V | 70 C | wcs |
+
+`make crossings` runs them outside CI, two simulations at a time, in about 4.5 minutes of wall time
+and 9 CPU-minutes. doc/crossings.py then writes build/crossings/table.md, and the target fails if a
+figure is missing or a row is missed without a pending row `crossings:spec:ROW`. The table below is
+that file from the run on the current sizes.
+
+Generated by doc/crossings.py from `make crossings` (signoff sim), figures from the schematic, cap_ratio from the extracted layout.
+
+| block | row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs | result |
+|---|---|---|---|---|---|---|---|
+| ota | ota_gm_lin | <= 1 % | 0.20003 | 0.54827 | 0.20003 | 0.62797 | met |
+| ota | ota_gm_cm | <= 1 % | 0.3391 | 0.20178 | 0.3391 | 0.15379 | met |
+| ota | ota_rout | >= 10 GOhm | 26.168 | 10.612 | 26.168 | 12.369 | met |
+| ota | ota_current | <= 120 nA | 85.584 | 107.06 | 85.584 | 108.92 | met |
+| ota | ota_headroom | >= 50 mV | 67.075 | -41.247 (missed) | 67.075 | -39.814 (missed) | missed, listed |
+| ota | ota_offset | <= 3 mV | 1.9065 | 2.2382 | 1.9065 | 2.2275 | met |
+| ccii | conv_gain | <= 0.5 % | 0.000207 | 1.0764e-05 | 0.0001866 | 0.00019162 | met |
+| ccii | conv_phase | <= 0.1 deg | 3.0582e-05 | 0.00036463 | 2.8878e-05 | 0.00048935 | met |
+| zneg | conv_zneg_phase | <= 0.25 deg | 0.059868 | 0.078391 | 0.059866 | 0.077904 | met |
+| zneg | conv_zneg_gain | <= 0.5 % | 0.034563 | 0.27543 | 0.034584 | 0.33566 | met |
+| ccii | conv_k2_bw | >= 11.6 kHz | 2.3025 (missed) | 1.7797 (missed) | 2.5579 (missed) | 1.6722 (missed) | missed, listed |
+| ccii | conv_loss | <= 0.1 deg | 0.024888 | 0.083598 | 0.022377 | 0.088265 | met |
+| ccii | mult_pm | >= 55 deg | 75.596 | 80.451 | 74.423 | 80.812 | met |
+| ccii | mult_gm | >= 10 dB | 21.892 | 25.681 | 20.985 | 26.022 | met |
+| ccii | mult_still | <= 5 mV | 0.0079895 | 0.014287 | 0.0071033 | 0.014016 | met |
+| ccii | conv_zrout | >= 10 GOhm | 138.52 | 16.275 | 138.52 | 12.828 | met |
+| bias | bias_low | <= 0.8 | 0.78299 | 0.78824 | 0.78299 | 0.78896 | met |
+| bias | bias_high | >= 1.2 | 1.2031 | 1.2001 | 1.2031 | 1.2015 | met |
+| bias | bias_range | <= 0.5 % | 0.0058333 | 0.023333 | 0.0058333 | 0.099167 | met |
+| bias | bias_monotonic | >= 0.5 % | 1.3205 | 1.2824 | 1.3205 | 1.0722 | met |
+| bias | bias_current | <= 500 nA | 275.67 | 359.91 | 275.67 | 386.65 | met |
+| buffer | buffer_offset | <= 3 mV | 0.97361 | 0.95366 | 0.97361 | 0.95442 | met |
+| cmult_l | cap_ratio, extracted | 10.89 to 11.11 | 11.071 | 11.097 | 11.066 | 11.104 | met |

@@ -178,3 +178,52 @@ from the schematic unless said otherwise.
 48. **The operating-point check refused true operating points at ss** (drift 0.045 mV in 50 us against
     0.02 mV, offsets under 1 mV) in the whole run of the 4x conveyor. Seen with the margins of 45;
     re-checked on the conveyor's stabilized sizes (signoff/pending says what was shown).
+49. **The operating-point check still refused ss at code 16** (drift 0.037 mV in 50 us) on the
+    stabilized conveyor. Cause: Newton stopped inside ngspice's default tolerances (reltol 1e-4,
+    vntol 1 uV) with each conveyor's o1 0.3 mV from rest; the first microseconds of the transient
+    finished the job and moved every ladder node by 35 uV together. Tightening vntol or abstol alone
+    changed nothing. Fix: reltol 3e-5 and vntol 10 nV in benches/fixture.inc: 2.5 uV of drift, and the
+    0.5 us transient ran no slower. reltol 1e-5 was tried first: tt at 70 C then needed gmin stepping
+    (2,972 iterations against 16).
+50. **With the drawn core extracted, the ss operating point fell into a wrong state** (vcm at 0.075 V,
+    290 s of stepping). Cause: the extracted netlist names the core's inner nets xk_o1 where the
+    schematic has xk.o1, so none of the generated guesses reached them. Fix: sizing/nodesets.py writes
+    the core's inner nets in both namings.
+51. **The multiplied capacitor's loss angle passes 0.1 deg at ff, 70 C with typical or wcs MIM**
+    (KL 0.105 and 0.111 deg at the crossings ff_hot_low and ff_wcs; 0.0994 deg at the locked ff with
+    bcs caps; make crossings, schematic). Cause: the sinks on gn need only 20 mV of vgs there, so the
+    gn diode XNG sits at vds = 20 mV, its drain conductance exceeds its gm, and the gain from o1 to gn
+    falls from 0.39 to 0.19. The follower's output impedance at x doubles. XNG at 1/10 read 1.61 deg,
+    since the sinks pin gn. Mended with 53: with R_t halved the loss read 0.082 and 0.086 deg there;
+    with K1's R_t at 21 MOhm (entry 55) it reads 0.084 and 0.088 deg (make crossings).
+52. **OTA headroom -41 mV at ff, 70 C** (the crossings ff_hot_low and ff_wcs, and the locked ff, where
+    the row is not judged since DR5 sets it at ss). The low-Vt diode MNB sits at vgs = 91 mV, under
+    the model's vdss of 126 mV, and its copies follow it into triode. gm, r_out and current meet their
+    rows there. Listed under crossings:spec:ota_headroom.
+53. **The drawn core cost KL's loop half its margin** (loop bench, tt: 33 deg and 9.0 dB on the
+    extracted core against 67 deg and 16.2 dB on the schematic). Cause: the wiring adds about 100 fF
+    on gn, 45 fF on o1 and 32 fF on t (C_c's bottom plate), and with R_t at 28 MOhm the pole that R_t
+    makes with them fell to about 50 kHz, near the 25 kHz crossover. Taking each group out of the
+    extracted netlist gave back 7 to 11 deg, all of them 34 deg. Moving C_c's bottom plate to o1 and
+    dropping the o1-gn coupling gave 44 deg; doubling the gn diode 59 deg, at a 34% lower crossover.
+    Fix: R_t halved (I_t from one nb unit, not two in series), which keeps the low-frequency loop gain
+    and moves the zero to about 4 kHz: 62 deg and 16 dB for one KL with n at 10 MOhm, extracted.
+54. **The start-up bench's ladder step gave no figure at ss, range 0, code 0.** At the end of the
+    0.5 us power-up (4 ms) the ladder was far from rest (nl 280 mV low, n1 62 mV high, n3 55 mV low),
+    and the operating point held at that state failed Newton, gmin and source stepping; the transient
+    operating point that followed lost the reference (vcm 0.076 V, then "timestep too small"), which
+    voided the whole run and with it bias_settle_ms. Range 1, code 31 (ladder nearer rest) solved.
+    Fix: the decay's transient starts from the plain operating point and leads n1, nl and n3 to the
+    power-up's state through a ramp, holds them and lets go (benches/startup.sp). A 2 ms ramp (140
+    mV/ms on nl) asked more of KL's follower than it gives at ss: its x moved 150 mV and the supply
+    current 6.8%, so the bias band was left; a 40 ms ramp, slower than the ladder's own decay, holds
+    to 45 ms. The decay then stopped 72 ms in on a step too small (at the same time with trap as with
+    Gear); with the filter decks' tolerances (reltol 3e-5, vntol 10 nV, entry 49) it runs through,
+    at about 2.6 times the CPU time of that transient.
+55. **K1 and K3 in place fell to 42 deg of phase margin at ff** (loop bench, limit 50; 54 deg KL,
+    50 deg K2) once R_t was halved for the drawn core (entry 53) and the wire loads were added. Their
+    loops cross unity near 1.2 kHz through the ladder, where halving R_t moved the zero from about 2 to
+    4 kHz and took its phase lead away. Back at R_t 28 MOhm K1 read 85 deg at ff, but the multiplied
+    capacitor's loss had passed 0.1 deg at the ff crossings with it (entry 51). Fix: R_t set per
+    instance (ccii parameter lt, the length of the I_t unit): 15u in K1, K2 and K3 (R_t about 21 MOhm:
+    65 deg at ff, loss 0.088 deg at ff_wcs), 10u in the drawn core.
