@@ -3,7 +3,8 @@
 
 Usage: plot_response.py RUN_DIR OUT.png. RUN_DIR is the ac bench's run folder; it holds
 response_50.txt and response_60.txt (gain in dB against frequency, at the code the 27 C trim picked)
-and run.log (the figures printed). The title names the run and says the curves are the schematic's.
+and run.log (the figures printed). The title names the run and says what made the curves: the
+schematic with the drawn core cmult_l extracted.
 """
 import os
 import sys
@@ -34,7 +35,7 @@ def main():
     ax.set_ylabel("gain (dB)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
-    ax.set_title("wallhum-notch, schematic, tt 1.2 V 27 C (signoff sim ac --corner tt)", fontsize=8)
+    ax.set_title("wallhum-notch, schematic with cmult_l extracted, tt 1.2 V 27 C (signoff sim ac --corner tt)", fontsize=8)
     fig.tight_layout()
     fig.savefig(png)
     print(f"wrote {png}")

@@ -23,39 +23,49 @@ gm-C ladder whose grounded capacitors are multiplied by 11 with second-generatio
 ## Results
 
 The filter is stable in time: every capacitance multiplier holds its operating point with its node at
-the node's real impedance (doc/failures.md 36, doc/blocks.md). Figures below come from the
-**schematic**, from `signoff sim` runs of single benches on the final sizes (8 cores, one
-ngspice thread a run); the whole sign-off run of the final commit is the one CI makes, and its report
-(build/signoff/wallhum-notch/report.json) and its wall and CPU time lines (`CI: make test took ...`)
-are the record. The drawn core's figures come from the **extracted layout** (`signoff run
-signoff/cmult_l.toml`). Limits are the specification's (locked rows) or the project's own.
+the node's real impedance (doc/failures.md 36, doc/blocks.md). Every figure below comes from the
+**CI run of commit cd97013** (`.ci/run` on a clean clone, 8 cores; its report is
+build/signoff/wallhum-notch/report.json), at the corners tt, ss (1.08 V, 0 C) and ff (1.32 V, 70 C).
+The filter benches simulate the drawn core cmult_l **extracted** (its layout with capacitance) and the
+other blocks from their **schematics** with the estimated wire loads of spice/wires.sp; the block
+benches simulate schematics, except cap_ratio, which is the extracted core's. doc/extracted.md sets
+the schematic's and the extracted core's figures side by side. Limits are the specification's
+(locked rows) or the project's own.
 
-| row | limit | result | source, run |
+| row | limit | result (tt / ss / ff) | source |
 |---|---|---|---|
-| stability: largest o1 peak-to-peak, kicked, 0.25 ms at 0.5 us steps | <= 5 mV | 0.024 mV tt, 0.027 mV ss | schematic, stability bench |
-| one multiplier at 10 MOhm: phase and gain margin | >= 55 deg, >= 10 dB | 70.3 deg, 16.3 dB (tt) | schematic, conveyor bench |
-| phase_margin, gain_margin: 20 loops in place, codes 0 and 31, both ranges | >= 50 deg, >= 10 dB | 66.9 deg, 14.6 dB least (tt) | schematic, loop bench |
-| notch_50 / notch_60 after the 27 C trim, every process and supply | <= 2% | 0.57 / 0.59% (tt), 0.57 / 0.45% (ss), 0.55 / 0.50% (ff) | schematic, trim bench |
-| drift_50 / drift_60, 0 and 70 C with the 27 C code | <= 5% | 2.55 / 2.56% (tt), 2.41 / 2.31% (ss), 2.75 / 1.81% (ff) | schematic, trim bench |
-| ripple_50 / ripple_60 | <= 1.6 dB | 1.23 / 1.24 dB (tt) | schematic, ac bench |
-| depth_50 | >= 30 dB | 63.5 dB (tt) | schematic, ac bench |
-| offsets: every node and x - y, 50 samples | <= 15 mV | 18.7 mV in 1 of 50 (listed) | schematic, offsets bench |
-| ota_offset, buffer_offset (sigma) | <= 3 mV | 1.81 mV (300 samples), 0.98 mV (20) | schematic, ota and buffer benches |
-| bias_monotonic: least code step | >= 0.5% | 1.33 / 1.32 / 1.07% (tt/ss/ff) | schematic, bias bench |
-| cmult_l cap_ratio at 75 Hz | 11.00 +/- 1% | 11.073 / 11.077 / 11.084 (tt/ss/ff) | extracted layout, signoff/cmult_l.toml |
-| core_area (reported) | | 119,891 um2 | extracted layout |
+| notch_50 / notch_60 after the 27 C trim, every supply | <= 2% | 0.64 / 0.45% worst (tt), 0.59 / 0.34% (ss), 0.49 / 0.53% (ff) | filter, trim bench |
+| notch_typical | <= 2% | 0.32% | filter, trim bench |
+| drift_50 / drift_60, 0 and 70 C with the 27 C code | <= 5% | 2.55 / 2.57%, 2.42 / 2.33%, 2.78 / 1.82% | filter, trim bench |
+| depth_50 / depth_60 | >= 30 dB | 73.4 / 74.1, 68.8 / 73.2, 51.6 / 52.2 dB | filter, ac bench |
+| depth, 50 mismatch samples (tt) | >= 30 dB | 70.4 / 71.8 dB least | filter, ac bench |
+| ripple_50 / ripple_60 | <= 1.6 dB | 1.25 / 1.26, 1.26 / 1.26, 1.26 / 1.23 dB | filter, ac bench |
+| thd_50 / thd_60, 10 Hz, 100 mVpp | <= -40 dB | -68.2 / -70.0, -67.6 / -68.9, -69.5 / -70.2 dB | filter, thd bench |
+| power, 60 Hz range, reference included | <= 8 uW | 2.71 uW (tt) | filter, power bench |
+| phase_margin, 20 loops in place, codes 0 and 31, both ranges | >= 50 deg | 54.3 / 54.0 / 55.0 deg (KL, the drawn core) | filter, loop bench |
+| gain_margin | >= 10 dB | 16.0 / 15.6 / 19.6 dB | filter, loop bench |
+| stability: largest o1 peak-to-peak, kicked, at 0.5 us steps | <= 5 mV | 0.062 / 0.063 / 0.28 mV | filter, stability bench |
+| startup: bias, vcm, x - y and supply current settled | <= 50 ms | 24.8 / 30.7 / 20.5 ms | filter, startup bench |
+| startup_ladder: ladder at t_bias + 4 decay times | <= 15 mV | 2.44 / 2.15 / 0.42 mV | filter, startup bench |
+| offsets: every node and x - y, 50 samples (tt) | <= 15 mV | 21.2 mV in 2 of 50 (listed) | filter, offsets bench |
+| newton_iterations, any one operating point | <= 100 | 22 / 34 / 27 | filter, trim bench |
+| mult_pm, mult_gm: one multiplier at 10 MOhm | >= 55 deg, >= 10 dB | 76.6 deg, 21.6 dB least | conveyor bench |
+| conv_k2_bw | >= 11.6 kHz | 2.27 / 2.09 / 2.05 kHz (listed) | conveyor bench |
+| ota_offset, buffer_offset (sigma) | <= 3 mV | 1.94 mV (50 samples), 0.98 mV (20) | ota and buffer benches |
+| bias_monotonic: least code step | >= 0.5% | 1.33 / 1.32 / 1.07% | bias bench |
+| cmult_l cap_ratio at 75 Hz | 11.00 +/- 1% | 11.073 / 11.077 / 11.084 | extracted core, signoff/cmult_l.toml |
+| core_area (reported) | | 116,316 um2 | drawn core |
 
-At ss the operating-point check of the ac and thd benches (code 16) reads 0.037 mV of drift in 50 us
-against its 0.02 mV bound, so those rows print no figure there (listed in signoff/pending).
+The three planted faults (a lost Z unit, two swapped trim bits, an operating-point fallback) fail the
+rows they must, and so does the drawn core's (a Z unit's drain left open). The input-referred noise
+rows are stretch rows, missed as the design review expects (DR9, DR18). Everything not met or not
+built is in `signoff/pending`, which CI prints: K2's follower bandwidth, the offsets row, two rows
+at the crossing corners, and issue 7's model and datasheet.
 
-Earlier figures (notch after trim, drift, THD, power, noise) were last signed on the first landing's
-unstable filter and are re-made by the whole run on this commit. Everything not met or not built is
-in `signoff/pending`, which CI prints.
-
-**Run time.** The filter went from about 2,400 to about 650 transistors (identical units merged with
-m) and its operating point from about 1,300 Newton iterations to 15 to 34 (per-corner guesses,
-sizing/nodesets.py). The whole run's wall and CPU time are printed by CI; the budget (25 minutes on 8
-cores, 190 CPU-minutes) stays listed in signoff/pending until a run shows it.
+**Run time** (architecture section 6). The CI run above took 1,136 s (18.9 minutes) of wall time on
+8 cores for `make test`, the drawn core's sign-off included; CPU_LINE The longest single run is the
+start-up bench at ff (12 minutes), which sets the wall time; doc/blocks.md has the table per bench.
+`make sim` took 39 s of wall time on the same machine (ac and power at tt, the layout drawn first).
 
 ## Commands
 
@@ -77,17 +87,19 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 which CI prints with the run: every row not met yet (with its figure and reason) and every part of the
 specification not built yet. The specification's rows are locked in
 `signoff/wallhum-notch.limits.toml` (an exact copy of the shared lock); the implementation's benches,
-project rows and the planted fault are in `signoff/wallhum-notch.toml`.
+project rows and the planted faults are in `signoff/wallhum-notch.toml`; the drawn core's own sign-off is
+`signoff/cmult_l.toml`. `make crossings` runs each block's bench at four corners that break the
+locked pairings, outside CI (doc/blocks.md, Crossings).
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
-| spice/ | one block a file: ota, ccii, zneg, cmult_l, bias, buffer; filter (the top level: wiring and cap_cmim) |
+| spice/ | one block a file: ota, ccii, zneg, cmult_l, bias, buffer; filter (the top level: wiring and cap_cmim); wires (estimated wire and plate loads); nodesets/ (operating-point guesses, generated by sizing/nodesets.py) |
 | sizing/ | gm/ID tables from ngspice (`gmid.py`), the sizing script of each block, `caps.py` |
-| benches/ | ngspice decks (ac, thd, power, noise, loop; block benches ota, conveyor, bias, buffer), their shared fixture and control scripts |
+| benches/ | ngspice decks (ac, thd, power, noise, loop, stability, startup, offsets; block benches ota, conveyor, bias, buffer, cmult_l), their shared fixture and control scripts |
 | trim/ | the trim procedure (`procedure.py`), the trim command bench (`bench.py`, `sim.py`) |
 | signoff/ | the sign-off configuration, the locked rows, the pending list |
-| tests/ | pytest tests of the trim procedure and bench; tests/cases/ (inputs made here), tests/faults/ (planted bugs) |
+| tests/ | pytest tests of the trim procedure and bench, of the filter decks' steps on the ideal ladder and of the crossings table; tests/cases/ (inputs made here), tests/faults/ (planted bugs) |
 | layout/ | cmult_l.py, which draws the core from IHP's PCells and places and wires it with klayout.db (gdstk was not needed), and plot.py for doc/cmult_l_layout.png |
-| doc/ | blocks (blocks.md), design failures (failures.md), the review table (design_review.rst), response and layout plots |
+| doc/ | blocks (blocks.md), schematic against extracted core (extracted.md), design failures (failures.md), the review table (design_review.rst), response and layout plots and their scripts |

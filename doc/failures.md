@@ -227,3 +227,10 @@ from the schematic unless said otherwise.
     capacitor's loss had passed 0.1 deg at the ff crossings with it (entry 51). Fix: R_t set per
     instance (ccii parameter lt, the length of the I_t unit): 15u in K1, K2 and K3 (R_t about 21 MOhm:
     65 deg at ff, loss 0.088 deg at ff_wcs), 10u in the drawn core.
+56. **CI printed 0 s of CPU time for a run of 19 minutes on 8 cores.** Cause: .ci/run piped the
+    shell's `times` into `tail`, and in a pipe the builtin runs in a subshell, which has no children.
+    Fix: `times` writes to a file in the shell that ran `make test`.
+57. **The stability and start-up benches print nothing on the schematic.** They watch KL's o1 by the
+    extracted core's net name (xf.xkl.xk_o1), which the schematic calls xf.xkl.xk.o1, so a run with
+    `--schematic` stops on a missing vector. Not mended: the sign-off simulates the extracted core,
+    where both benches read KL; a bench that reads either name without an error line is still to find.
