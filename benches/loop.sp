@@ -67,5 +67,7 @@ if $nloop = 20
   echo "pm_min_deg = $pmmin"
   echo "gm_min_db = $gmmin"
 end
+* Newton iterations of the deck's operating points and time steps together (DR28)
+rusage totiter
 .endc
 .end

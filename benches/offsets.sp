@@ -25,5 +25,7 @@ end
 if $ncase = 2
   echo "offset_max_mv = $worst"
 end
+* Newton iterations of the deck's operating points and time steps together (DR28)
+rusage totiter
 .endc
 .end

@@ -62,9 +62,14 @@ rows are stretch rows, missed as the design review expects (DR9, DR18). Everythi
 built is in `signoff/pending`, which CI prints: K2's follower bandwidth, the offsets row, two rows
 at the crossing corners, and issue 7's model and datasheet.
 
-**Run time** (architecture section 6). The CI run above took 1,136 s (18.9 minutes) of wall time on
-8 cores for `make test`, the drawn core's sign-off included; CPU_LINE The longest single run is the
-start-up bench at ff (12 minutes), which sets the wall time; doc/blocks.md has the table per bench.
+**Run time** (architecture section 6). `make test`, the drawn core's sign-off included, took
+1,136 s (18.9 minutes) of wall time on 8 cores in the CI run of commit cd97013 and 1,627 s (27.1
+minutes) in the CI run of commit 8356306, on the same circuits, against a budget of 25 minutes: the
+second run misses it, so the budget stays in signoff/pending. Its CPU time was 111.3 minutes user and
+1.4 minutes system (commit 8356306; the first run's CI script printed no CPU time, doc/failures.md
+56), against 190; on a 2-core machine that is about an hour, inside CI's 120 minutes (an estimate
+from the CPU time, not a run). The longest single run is the start-up bench at ff (12 minutes in the first run, 19
+under the second run's load), which sets the wall time; doc/blocks.md has the table per bench.
 `make sim` took 39 s of wall time on the same machine (ac and power at tt, the layout drawn first).
 
 ## Commands

@@ -234,3 +234,13 @@ from the schematic unless said otherwise.
     extracted core's net name (xf.xkl.xk_o1), which the schematic calls xf.xkl.xk.o1, so a run with
     `--schematic` stops on a missing vector. Not mended: the sign-off simulates the extracted core,
     where both benches read KL; a bench that reads either name without an error line is still to find.
+58. **The whole run took 27.1 minutes on 8 cores in the second CI run** (1,627 s against 1,136 s in
+    the first, same circuits; budget 25). The start-up bench sets it: its ff run took 12 minutes alone
+    and 19 under the full run's load, because its power-up runs at 0.5 us steps until every x - y and
+    the supply current have settled too, and at ff they follow the ladder's first swings (K2's follower
+    slewing) for about 20 ms. Attempt: stop the 0.5 us power-up once the bias lines and vcm had stayed
+    in band for 2 ms with every o1 still, and watch x - y and the supply current in the 100 us decay.
+    It cut the ff fine run from 20 to 6 ms a case, but the decay, restarted from the ladder's three
+    node voltages, does not carry K2's slewing state: ff, range 1, code 31 read 8.3 ms against 16.1 ms
+    from the run at 0.5 us throughout (the worst case, ss, read the same 30.7 ms). Not kept, since it
+    reads early; the run time stays listed in signoff/pending.
