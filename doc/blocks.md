@@ -555,4 +555,5 @@ The start-up bench is the largest and sets the wall time: power-up at 0.5 us ste
 has stayed in band for 2 ms (DR29), then the ladder's decay at 100 us steps for about four decay
 times (DR26). Its ff run takes longest because the power-up runs the most 2 ms pieces there.
 In the second CI run (commit 8356306, same circuits) its three runs took 14, 14 and 19 minutes
-under the full run's load, and the whole run 27.1 minutes (doc/failures.md 58, signoff/pending).
+under the full run's load, and the whole run 27.1 minutes; the third (57f559b) 24.6 minutes
+(doc/failures.md 58, signoff/pending).
