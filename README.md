@@ -63,10 +63,11 @@ built is in `signoff/pending`, which CI prints: K2's follower bandwidth, the off
 at the crossing corners, and issue 7's model and datasheet.
 
 **Run time** (architecture section 6). `make test`, the drawn core's sign-off included, took
-1,136 s (18.9 minutes), 1,627 s (27.1 minutes) and 1,473 s (24.6 minutes) of wall time on 8 cores in
-the CI runs of commits cd97013, 8356306 and 57f559b, on the same circuits, against a budget of 25
-minutes: the second run misses it, so the budget stays in signoff/pending. CPU time was 112.7 and
-108.0 minutes (user and system, the second and third runs; the first run's CI script printed none,
+1,136 s (18.9 minutes), 1,627 s (27.1 minutes), 1,473 s (24.6 minutes) and 1,427 s (23.8 minutes)
+of wall time on 8 cores in the CI runs of commits cd97013, 8356306, 57f559b and b3f4dba, on the same
+circuits, against a budget of 25 minutes: the second run misses it, so the budget stays in
+signoff/pending. CPU time was 112.7, 108.0 and 101.2 minutes (user and system, the later three runs;
+the first run's CI script printed none,
 doc/failures.md 56), against 190; on a 2-core machine that is about an hour, inside CI's 120 minutes
 (an estimate from the CPU time, not a run). The longest single run is the start-up bench at ff (12
 minutes alone, up to 19 under the run's load), which sets the wall time; doc/blocks.md has the table
