@@ -7,6 +7,7 @@ wallhum-notch loop bench: every amplifier loop and every capacitance multiplier'
 set pmmin = 1000
 set gmmin = 1000
 set nloop = 0
+set futop = 0
 foreach k 0 1 2 3
   if $k = 0
     alterparam rng=0
@@ -35,37 +36,19 @@ foreach k 0 1 2 3
   reset
   source benches/oppoint.ngs
   if opok = 1
-    set lp = v.xf.vlb1
-    set vo = xf.x1
-    set vf = xf.x1fb
-    set name = k1_$case
-    source benches/loopmeas.ngs
-    set lp = v.xf.vlb2
-    set vo = xf.x2
-    set vf = xf.x2fb
-    set name = k2_$case
-    source benches/loopmeas.ngs
-    set lp = v.xf.vlb3
-    set vo = xf.x3
-    set vf = xf.x3fb
-    set name = k3_$case
-    source benches/loopmeas.ngs
-    set lp = v.xf.vlbl
-    set vo = xf.xl
-    set vf = xf.xlfb
-    set name = kl_$case
-    source benches/loopmeas.ngs
-    set lp = v.xf.xbuf.vlb
-    set vo = out
-    set vf = xf.xbuf.outfb
-    set name = buf_$case
-    source benches/loopmeas.ngs
+    source benches/loops.ngs
   end
 end
 * the least margins only when all twenty loops were measured
 if $nloop = 20
   echo "pm_min_deg = $pmmin"
   echo "gm_min_db = $gmmin"
+  * the fastest loop: its highest unity crossing, and the transients' largest step (a twentieth of
+  * its period, DR29)
+  let tmp = $futop/1e3
+  echo "ugf_top_khz = $&tmp"
+  let tmp = 1e6/(20*$futop)
+  echo "tstep_max_us = $&tmp"
 end
 * Newton iterations of the deck's operating points and time steps together (DR28)
 rusage totiter

@@ -136,7 +136,7 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
    * - DR17
      - start-up never simulated
      - high
-     - benches/startup.sp: vdd, iref and the pins ramped from 0 with uic at 0.5 us steps; the ladder's decay from the state power-up reached at 100 us steps; a loop resting at zero current would get a start-up device (none found)
+     - benches/startup.sp: vdd, iref and the pins ramped from 0 with uic at a twentieth of the fastest loop's period (found in the bench from every loop, at most 1 us); the ladder's decay from the state power-up reached at 100 us steps; a loop resting at zero current would get a start-up device (none found)
      - startup (locked row bias_settle_ms; project row startup_ladder)
      - closed: see the README's table
    * - DR18
@@ -167,7 +167,7 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
    * - DR22
      - the sign-off run took 83 to 91 minutes on 8 cores
      - high
-     - units merged with m (about 2,400 to 650 transistors); Newton from guesses (61 iterations at tt)
+     - units merged with m (about 2,400 to 650 transistors); Newton from guesses (61 iterations at tt); the buffer's loop slowed from 76 to 25 kHz at ff, so the start-up's step follows the conveyors' loops (doc/failures.md 59)
      - CI prints wall and CPU time
      - see README
    * - DR23

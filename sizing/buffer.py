@@ -16,18 +16,22 @@ def gmid(dev, w, l, i):
 
 
 def main():
-    cl, i1, i2 = 5e-12, 190e-9, 190e-9      # load; tail and second stage (14 units each, bench)
+    cl, i1, i2 = 5e-12, 55e-9, 110e-9       # load; tail (4 units) and second stage (8 units), bench at tt
+    # gm1 puts the loop near 16 kHz at tt (24 at ff), under the conveyors' crossings x 2: the transients'
+    # largest step is a twentieth of the fastest loop's period (DR29)
     v1, g1 = gmid("nmos", 20, 4, i1 / 2)
     v3, g3 = gmid("pmos", 8, 8, i1 / 2)
-    v6, g6 = gmid("pmos", 16, 8, i2)
+    v6, g6 = gmid("pmos", 8, 8, i2 / 4)      # M6: four units of M3
     gm1, gm3, gm6 = g1 * i1 / 2, g3 * i1 / 2, g6 * i2
     print(f"pair w=20 l=4 at {i1/2*1e9:.0f} nA: vgs {v1:.3f} V, gm/ID {g1:.1f}, gm1 {gm1*1e6:.2f} uS")
-    print(f"mirror w=8 l=8: vsg {v3:.3f} V, gm/ID {g3:.1f}; M6 w=16 l=8 (2x): gm6 {gm6*1e6:.2f} uS")
+    print(f"mirror w=8 l=8: vsg {v3:.3f} V, gm/ID {g3:.1f}; M6 4 x (8/8): gm6 {gm6*1e6:.2f} uS")
     cc = 8.0e-12
     ugf, p2 = gm1 / (2 * np.pi * cc), gm6 / (2 * np.pi * cl)
     print(f"Cc {cc*1e12:.1f} pF: UGF {ugf/1e3:.0f} kHz, p2 {p2/1e3:.0f} kHz, p2/UGF {p2/ugf:.1f}")
     rz = 300e3
-    print(f"Rz {rz/1e3:.0f} kOhm = {rz*gm6:.2f}/gm6: zero at {1/(2*np.pi*cc*(rz-1/gm6))/1e3:.0f} kHz (LHP);"
+    fz = 1 / (2 * np.pi * cc * abs(rz - 1 / gm6))
+    side = "left" if rz > 1 / gm6 else "right"
+    print(f"Rz {rz/1e3:.0f} kOhm = {rz*gm6:.2f}/gm6: zero at {fz/1e3:.0f} kHz ({side} half plane, far above the crossing);"
           f" rhigh 1360 Ohm/sq, w=0.5 l={rz/1360*0.5:.0f} um")
     # white input noise: shot noise 2qI of the pair device and of its mirror device, both
     # sides, referred to the input by gm1

@@ -1,4 +1,5 @@
 * filter: wallhum-notch top level, wiring and capacitors
+.include spice/wires.sp
 .subckt filter in out vcm iref t0 t1 t2 t3 t4 rng vdd vss
 
 * ---- bias: eleven trimmed OTA currents, four conveyor currents, the buffer's, vcm

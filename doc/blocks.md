@@ -429,7 +429,8 @@ and t3 and must fail this row.
 ## buffer
 
 The output buffer is a two-stage Miller-compensated amplifier in unity gain. It follows n3 and drives
-the 5 pF output load. It draws 390 nA at tt and 578 nA at ff, 70 C.
+the 5 pF output load. It draws 176 nA at tt, 148 nA at ss and 257 nA at ff, 70 C (buffer bench,
+signoff sim, this commit; 390 and 578 nA at tt and ff before the change below).
 
 | Port | Connects to | Notes |
 |---|---|---|
@@ -440,30 +441,43 @@ the 5 pF output load. It draws 390 nA at tt and 578 nA at ff, 70 C.
 
 The first stage is an NMOS pair (M1 on outfb, M2 on inp) in weak inversion with a PMOS mirror
 M3/M4 and an NMOS tail MT. The second stage is the PMOS common source M6 with the NMOS sink M7.
-Cc runs from out to y through Rz, which puts the zero in the left half plane because Rz is above
-1/gm6. out is fed back to M1's gate through the 0 V loop-break probe Vlb.
+Cc runs from out to y through Rz. out is fed back to M1's gate through the 0 V loop-break probe Vlb.
 
-The tail and the sink are 14 copies each of MB's unit (2/4), about 190 nA each at tt. Their vds
-lies well above MB's (0.12 V at tt, 0.05 V at ff), which adds about 35% at tt through NMOS DIBL. At
-ff, 70 C the PTAT bias (x1.14) and the larger DIBL gain add up to 578 nA, so the unit count is set
-by the 600 nA limit at ff.
+The tail is 4 copies of MB's unit (2/4) and the sink 8, about 55 and 110 nA at tt; their vds lies
+above MB's, which adds about 35% at tt through NMOS DIBL. M6 is four units of M3 (8/8), since it
+carries four times M3's current (8 sink units against 2 a side) and a single wider PMOS has a
+higher VT in this kit: as one 33/8 device it left 1.0 mV of systematic offset, as four units 0.04.
 
-The pair takes half the current (gm1 = 2.8 uS a side) and a large area (80 um2 a side) for flicker
-noise and offset. The mirror runs at a lower gm/ID (W/L = 1), so that its current noise adds less
-than the pair's. The loop crosses at gm1/(2 pi Cc) = 2.8 uS / (2 pi 8 pF) = 55 kHz. The output pole
-gm6/(2 pi 5 pF) is near 180 kHz, and Rz = 300 kOhm stays above 1/gm6 at every corner. The buffer
-bench reads a 54 kHz crossover with 83 deg of phase margin at tt, 97 deg at ss and 71 deg at ff.
+The tail was 14 units and the sink 14 until the start-up bench's run time was traced to the step
+its power-up may take (doc/failures.md 59): a twentieth of the fastest loop's period, and the
+buffer's loop, at 76 kHz at ff in the filter, was the fastest by five times; the conveyors' loops
+cross at 16 kHz at most. The buffer needs none of that bandwidth (it follows a node that moves
+below 100 Hz), so its first stage now runs at 4 units: gm1 = 0.87 uS a side, and the loop crosses
+at gm1/(2 pi Cc) = 0.87 uS / (2 pi 8 pF) = 17 kHz. The output pole gm6/(2 pi 5 pF) is near 100 kHz.
+Rz = 300 kOhm is about 1/gm6 at tt, so the zero stays above 280 kHz at every corner (in the right
+half plane at ss, 2.7 deg at the crossing). The buffer bench reads a 16.4 kHz crossover with 78.6
+deg of phase margin at tt, 13.5 kHz and 84.5 deg at ss, 24.0 kHz and 73.1 deg at ff (signoff sim,
+this commit). The supply current fell by 214 nA at tt (0.26 uW). What it costs: the white input
+noise rises from about 130 to 216 nV/rtHz (sizing/buffer.py; the bench reads 279 against 174
+nV/rtHz at 1 kHz and 1.32 against 1.16 uV/rtHz at 10 Hz), a few uV at the output over the band
+against its 154 uV.
 
-The input offset is 0.98 mV sigma over 20 mismatch samples at tt (0.76 mV over 100), against the 3
-mV budget. The pair dominates it. From the kit's mismatch coefficients the pair alone gives 0.62 mV
-and the mirror, referred through gm3/gm1, adds 0.29 mV (0.68 mV together). The tail, sink and bias
-diode add almost nothing, since 100 samples with their mismatch switched off still read 0.73 mV.
+The pair has a large area (80 um2 a side) for flicker noise and offset. The mirror runs at a lower
+gm/ID than the pair, so that its current noise adds less.
 
-The 14 tail units and the 14 sink units are each on the same nets, so each group is written as one
-device with m = 14. The block went from 34 MOS devices to 8, with Rz, Cc and Vlb unchanged.
+The input offset is 1.01 mV sigma over 20 mismatch samples at tt (0.98 mV with the 14-unit tail),
+against the 3 mV budget. The pair dominates it. From the kit's mismatch coefficients the pair alone
+gives 0.62 mV and the mirror, referred through gm3/gm1, adds 0.29 mV (0.68 mV together); the tail,
+sink and bias diode add almost nothing (100 samples with their mismatch switched off read 0.73 mV,
+first cut).
+
+The tail units, the sink units and M6's units are each on the same nets, so each group is written as
+one device with m. The block has 8 MOS devices, Rz, Cc and Vlb.
 
 Stack at ss, 1.08 V, 0 C, from an operating point of the buffer alone in unity gain (schematic,
-merged netlist), inp at vcm -75 mV and +75 mV. Each entry is vds (vdsat) in mV, PMOS as magnitudes.
+merged netlist), inp at vcm -75 mV and +75 mV, for the first cut (14 tail and 14 sink units, M6 one
+16/8 device); not re-run for the present sizes, whose lower currents lower each vdsat. Each entry is
+vds (vdsat) in mV, PMOS as magnitudes.
 
 | Device | Role | -75 mV | +75 mV |
 |---|---|---|---|

@@ -244,3 +244,22 @@ from the schematic unless said otherwise.
     node voltages, does not carry K2's slewing state: ff, range 1, code 31 read 8.3 ms against 16.1 ms
     from the run at 0.5 us throughout (the worst case, ss, read the same 30.7 ms). Not kept, since it
     reads early; the run time stays listed in signoff/pending.
+59. **The start-up bench still set the run's wall time** (entry 58; second recorded attempt). Its
+    power-up ran at 0.5 us, a twentieth of the 100 kHz the first cut oscillated at, not of any loop
+    the stable filter has. The loop bench now prints each loop's highest unity crossing: the
+    conveyors' loops cross at 16 kHz at most, the buffer's at 58 kHz at tt and 76 kHz at ff, five
+    times faster than anything else and for no use (it follows n3, below 100 Hz). Fix, in two parts:
+    the buffer's first stage down from 14 to 4 tail units and its sink from 14 to 8, M6 as four M3
+    units (17 kHz at tt, 25 kHz at ff in place; 73 to 84 deg; 214 nA and 0.26 uW less at tt); and
+    the power-up's step found in the bench from the loops at the case's operating point
+    (benches/loops.ngs), a twentieth of the fastest period, at most 1 us. At the full step (2.0,
+    2.9 and 3.5 us at ff, tt and ss) ngspice stopped on a step too small, mostly at the first step
+    after a resume, at the reference's node: with the reference as a B source on v(vdd) or on time,
+    on a node, as a PWL source, and with 50 fF on its node (startup at all three corners with the
+    first, the second and the last two; the rest on a 3 ms piece at tt). It ran through only at ff,
+    and there not with the 50 fF. The 1 us cap ran through at every corner (signoff sim, this
+    commit: 25.6, 31.2 and 20.6 ms at tt, ss and ff); at ss, range 0, code 0 the old buffer at 0.95 us read the
+    same settling as at 0.5 us (1.443 ms and 30.66 ms against 1.443 and 30.65). With the new buffer
+    the supply current is 10% lower, so its 2% band is narrower: ss, range 0, code 0 now leaves it
+    until 9.8 ms of the power-up (1.2 ms before) while the ladder swings, and bias_settle_ms reads
+    31.2 ms at ss (30.7 before).
