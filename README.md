@@ -24,7 +24,7 @@ gm-C ladder whose grounded capacitors are multiplied by 11 with second-generatio
 
 The filter is stable in time: every capacitance multiplier holds its operating point with its node at
 the node's real impedance (doc/failures.md 36, doc/blocks.md). Every figure below comes from the
-**CI run of commit cd97013** (`.ci/run` on a clean clone, 8 cores; its report is
+**CI run of commit 454696b** (`.ci/run` on a clean clone, 8 cores; its report is
 build/signoff/wallhum-notch/report.json), at the corners tt, ss (1.08 V, 0 C) and ff (1.32 V, 70 C).
 The filter benches simulate the drawn core cmult_l **extracted** (its layout with capacitance) and the
 other blocks from their **schematics** with the estimated wire loads of spice/wires.sp; the block
@@ -34,24 +34,24 @@ the schematic's and the extracted core's figures side by side. Limits are the sp
 
 | row | limit | result (tt / ss / ff) | source |
 |---|---|---|---|
-| notch_50 / notch_60 after the 27 C trim, every supply | <= 2% | 0.64 / 0.45% worst (tt), 0.59 / 0.34% (ss), 0.49 / 0.53% (ff) | filter, trim bench |
+| notch_50 / notch_60 after the 27 C trim, every supply | <= 2% | 0.63 / 0.45% worst (tt), 0.60 / 0.34% (ss), 0.49 / 0.53% (ff) | filter, trim bench |
 | notch_typical | <= 2% | 0.32% | filter, trim bench |
-| drift_50 / drift_60, 0 and 70 C with the 27 C code | <= 5% | 2.55 / 2.57%, 2.42 / 2.33%, 2.78 / 1.82% | filter, trim bench |
-| depth_50 / depth_60 | >= 30 dB | 73.4 / 74.1, 68.8 / 73.2, 51.6 / 52.2 dB | filter, ac bench |
-| depth, 50 mismatch samples (tt) | >= 30 dB | 70.4 / 71.8 dB least | filter, ac bench |
+| drift_50 / drift_60, 0 and 70 C with the 27 C code | <= 5% | 2.54 / 2.58%, 2.41 / 2.33%, 2.77 / 1.80% | filter, trim bench |
+| depth_50 / depth_60 | >= 30 dB | 73.5 / 73.5, 69.0 / 72.1, 51.6 / 52.1 dB | filter, ac bench |
+| depth, 50 mismatch samples (tt) | >= 30 dB | 70.7 / 71.8 dB least | filter, ac bench |
 | ripple_50 / ripple_60 | <= 1.6 dB | 1.25 / 1.26, 1.26 / 1.26, 1.26 / 1.23 dB | filter, ac bench |
-| thd_50 / thd_60, 10 Hz, 100 mVpp | <= -40 dB | -68.2 / -70.0, -67.6 / -68.9, -69.5 / -70.2 dB | filter, thd bench |
-| power, 60 Hz range, reference included | <= 8 uW | 2.71 uW (tt) | filter, power bench |
+| thd_50 / thd_60, 10 Hz, 100 mVpp | <= -40 dB | -68.2 / -70.0, -67.5 / -68.8, -69.4 / -69.8 dB | filter, thd bench |
+| power, 60 Hz range, reference included | <= 8 uW | 2.45 uW (tt) | filter, power bench |
 | phase_margin, 20 loops in place, codes 0 and 31, both ranges | >= 50 deg | 54.3 / 54.0 / 55.0 deg (KL, the drawn core) | filter, loop bench |
 | gain_margin | >= 10 dB | 16.0 / 15.6 / 19.6 dB | filter, loop bench |
 | stability: largest o1 peak-to-peak, kicked, at 0.5 us steps | <= 5 mV | 0.062 / 0.063 / 0.28 mV | filter, stability bench |
-| startup: bias, vcm, x - y and supply current settled | <= 50 ms | 24.8 / 30.7 / 20.5 ms | filter, startup bench |
-| startup_ladder: ladder at t_bias + 4 decay times | <= 15 mV | 2.44 / 2.15 / 0.42 mV | filter, startup bench |
+| startup: bias, vcm, x - y and supply current settled | <= 50 ms | 25.6 / 31.2 / 20.6 ms | filter, startup bench |
+| startup_ladder: ladder at t_bias + 4 decay times | <= 15 mV | 1.80 / 2.72 / 0.42 mV | filter, startup bench |
 | offsets: every node and x - y, 50 samples (tt) | <= 15 mV | 21.2 mV in 2 of 50 (listed) | filter, offsets bench |
-| newton_iterations, any one operating point | <= 100 | 22 / 34 / 27 | filter, trim bench |
+| newton_iterations, any one operating point | <= 100 | 24 / 34 / 21 | filter, trim bench |
 | mult_pm, mult_gm: one multiplier at 10 MOhm | >= 55 deg, >= 10 dB | 76.6 deg, 21.6 dB least | conveyor bench |
 | conv_k2_bw | >= 11.6 kHz | 2.27 / 2.09 / 2.05 kHz (listed) | conveyor bench |
-| ota_offset, buffer_offset (sigma) | <= 3 mV | 1.94 mV (50 samples), 0.98 mV (20) | ota and buffer benches |
+| ota_offset, buffer_offset (sigma) | <= 3 mV | 1.94 mV (50 samples), 1.01 mV (20) | ota and buffer benches |
 | bias_monotonic: least code step | >= 0.5% | 1.33 / 1.32 / 1.07% | bias bench |
 | cmult_l cap_ratio at 75 Hz | 11.00 +/- 1% | 11.073 / 11.077 / 11.084 | extracted core, signoff/cmult_l.toml |
 | core_area (reported) | | 116,316 um2 | drawn core |
@@ -62,16 +62,15 @@ rows are stretch rows, missed as the design review expects (DR9, DR18). Everythi
 built is in `signoff/pending`, which CI prints: K2's follower bandwidth, the offsets row, two rows
 at the crossing corners, and issue 7's model and datasheet.
 
-**Run time** (architecture section 6). `make test`, the drawn core's sign-off included, took
-1,136 s (18.9 minutes), 1,627 s (27.1 minutes), 1,473 s (24.6 minutes) and 1,427 s (23.8 minutes)
-of wall time on 8 cores in the CI runs of commits cd97013, 8356306, 57f559b and b3f4dba, on the same
-circuits, against a budget of 25 minutes: the second run misses it, so the budget stays in
-signoff/pending. CPU time was 112.7, 108.0 and 101.2 minutes (user and system, the later three runs;
-the first run's CI script printed none,
-doc/failures.md 56), against 190; on a 2-core machine that is about an hour, inside CI's 120 minutes
-(an estimate from the CPU time, not a run). The longest single run is the start-up bench at ff (12
-minutes alone, up to 19 under the run's load), which sets the wall time; doc/blocks.md has the table
-per bench.
+**Run time** (architecture section 6). `make test`, the drawn core's sign-off and the trim
+procedure's tests included, took 1,080 s (18.0 minutes) of wall time and 91.4 CPU-minutes (user and
+system) on 8 cores in the CI run of commit 454696b, against budgets of 25 minutes and 190
+CPU-minutes; on a 2-core machine that is about 46 minutes, inside CI's 120 (an estimate from the CPU
+time, not a run). Before this commit four CI runs took 18.9 to 27.1 minutes, one over the budget,
+because the start-up bench's power-up ran at 0.5 us steps: its ff run took 12 minutes alone and up to
+19 under the run's load. Its step is now a twentieth of the fastest loop's period, found in the bench
+(at most 1 us), after the buffer's loop was slowed from 76 to 25 kHz at ff (doc/failures.md 59); the
+ff run took 9.8 minutes under the run's load. doc/blocks.md has the table per bench.
 `make sim` took 39 s of wall time on the same machine (ac and power at tt, the layout drawn first).
 
 ## Commands
