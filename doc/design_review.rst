@@ -173,9 +173,9 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
    * - DR23
      - the trim procedure passes coarse grids, twin minima and odd code laws in silence
      - medium
-     - refusals in trim/procedure.py
-     - not built
-     - open
+     - refusals in trim/procedure.py: the notch fit's own bound (the vertex's move from five to seven points, at most 0.025%), twin minima within the fits' error, a notch that does not rise with code, non-finite figures
+     - tests/test_trim.py (1 Hz linear and 100 a decade refused with bounds of 0.69 and 0.82% against true errors of 0.70 and 0.88%; the bench's 1,000 a decade passes)
+     - open: the in-deck trims (benches/notchfit.ngs, trimpick.ngs) do not follow the new rules yet
    * - DR24
      - CI and the main job depend on the machine's Python; a pipe hides the exit status
      - medium

@@ -1,6 +1,8 @@
-"""Tests of the trim procedure (trim/procedure.py): the specification's three, plus a sweep whose
-minimum sits at an edge and a set with one unbracketed code (DR8). Inputs are in tests/cases/, made by
+"""Tests of the trim procedure (trim/procedure.py): the specification's three, a sweep whose minimum
+sits at an edge and a set with one unbracketed code (DR8), and the refusals of DR23: coarse grids, twin
+minima, code laws that fall or fold, non-finite figures. Inputs are in tests/cases/, made by
 tests/cases/make_cases.py."""
+import math
 import os
 import sys
 
@@ -11,7 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 
-from trim.procedure import SweepError, find_notch, load_sweep, pick_code, trim, worst  # noqa: E402
+from trim.procedure import (BOUND_LIMIT_PCT, CodeLawError, SweepError, TrimError,  # noqa: E402
+                            find_notch, fit_notch, load_sweep, pick_code, trim, worst)
 import make_cases  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -19,6 +22,17 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 def case(name):
     return os.path.join(CASES, name)
+
+
+def load_law(name):
+    table = {}
+    with open(case(name)) as fh:
+        lines = [ln.strip() for ln in fh if ln.strip() and not ln.startswith("#")]
+    assert lines[0] == "code,notch_hz"
+    for ln in lines[1:]:
+        code, notch = ln.split(",")
+        table[int(code)] = float(notch)
+    return table
 
 
 def law(f16):
@@ -108,3 +122,99 @@ def test_unbracketed_code_is_dropped_not_the_trim():
     res = trim(synthetic_measure(43.0, drop=(16,)), 50.0)
     assert 16 in res["dropped"] and "edge" in res["dropped"][16]
     assert res["code"] == 28
+
+
+# the fit's error bound against the true minimum of |H| (make_cases.true_notch)
+@pytest.mark.parametrize("name, fn", [("elliptic_48p7.csv", 48.7), ("grid_1000dec.csv", 59.676)])
+def test_bench_grids_pass_with_a_bound_that_tracks_the_error(name, fn):
+    f, m = load_sweep(case(name))
+    notch = fit_notch(f, m)
+    error_pct = 100.0 * abs(notch.freq_hz / make_cases.true_notch(fn) - 1)
+    assert error_pct < 0.05
+    assert notch.bound_pct <= BOUND_LIMIT_PCT
+    # 2,000 a decade: error 0.0021%, bound 0.0024%; 1,000 a decade: 0.0083%, 0.0093%
+    assert 0.75 < notch.bound_pct / error_pct < 1.5
+
+
+@pytest.mark.parametrize("name", ["grid_lin_1hz.csv", "grid_100dec.csv"])
+def test_coarse_grids_are_refused_by_the_bound(name):
+    f, m = load_sweep(case(name))
+    with pytest.raises(SweepError, match=r"too coarse.*error bound 0\.[6-8]\d*% exceeds 0\.025%"):
+        fit_notch(f, m)
+    # the bound is the fit's true error: 0.70% and 0.69% at 1 Hz, 0.88% and 0.82% at 100 a decade
+    notch = fit_notch(f, m, bound_limit_pct=math.inf)
+    error_pct = 100.0 * (notch.freq_hz / make_cases.true_notch(48.7) - 1)
+    assert 0.44 < error_pct < 0.9
+    assert 0.75 < notch.bound_pct / error_pct < 1.5
+
+
+# twins: the depth tolerance at 2,000 a decade is about 1.5% of |H|^2; 0.8% is refused (half that
+# tolerance would accept it) and 2.5% is resolved (twice the tolerance would refuse it)
+@pytest.mark.parametrize("name", ["twin_equal.csv", "twin_52_deeper_0p8pct.csv"])
+def test_twin_minima_are_refused(name):
+    f, m = load_sweep(case(name))
+    with pytest.raises(SweepError, match="twin minima"):
+        find_notch(f, m)
+
+
+@pytest.mark.parametrize("name, ratio, dip", [("twin_48_deeper_2p5pct.csv", 1.025, 0),
+                                             ("twin_52_deeper_2p5pct.csv", 1 / 1.025, 1)])
+def test_resolved_twins_give_the_deeper_notch(name, ratio, dip):
+    f, m = load_sweep(case(name))
+    notch = fit_notch(f, m)
+    true_hz = make_cases.twin_depths(make_cases.twin_q(ratio))[dip][0]
+    assert abs(notch.freq_hz - true_hz) < 2 * notch.bound_hz
+
+
+# code laws: refused, never searched; the law without the fault is 45 (58 + code) / 74 Hz
+@pytest.mark.parametrize("name, target, codes", [
+    ("law_falling.csv", 50.0, (0, 31)),       # old pick: code 0 (+8.2%), where code 7 gives -0.27%
+    ("law_fold.csv", 42.0, (16, 31)),         # old pick: code 31 (-1.5%), where code 11 gives -0.1%
+    ("law_msb_short.csv", 43.0, (14, 16)),    # seen by the bisection on its way down
+])
+def test_code_law_not_rising_is_refused(name, target, codes):
+    table = load_law(name)
+    with pytest.raises(CodeLawError, match=rf"code {codes[0]} gives .* code {codes[1]} "):
+        trim(lambda code: table[code], target)
+
+
+def test_refused_sweep_drops_only_its_code_under_the_law_check():
+    res = trim(synthetic_measure(43.0, drop=(0, 16)), 50.0)
+    assert sorted(res["dropped"]) == [0, 16]
+    assert res["code"] == 28
+
+
+# non-finite figures
+def test_nan_at_the_lowest_code_is_dropped_not_picked():
+    # 62 (58 + code) / 74: code 1 gives 49.43 Hz (-1.13%), code 2 gives 50.27 Hz (+0.54%)
+    table = load_law("law_nan_code0.csv")
+    assert math.isnan(table[0])
+    res = trim(lambda code: table[code], 50.0)
+    assert res["code"] == 2
+    assert "not a finite frequency" in res["dropped"][0]
+    assert abs(res["err_pct"] - 0.541) < 0.005
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -1.0])
+def test_non_finite_figure_is_refused_in_any_order(bad):
+    table = load_law("law_nan_code0.csv")
+    table[0] = bad
+    table[7] = None     # a code whose sweep was refused stays dropped
+    forward = dict(sorted(table.items()))
+    backward = dict(sorted(table.items(), reverse=True))
+    messages = []
+    for cands in (forward, backward):
+        with pytest.raises(TrimError, match="code 0 is not a finite frequency") as picked:
+            pick_code(cands, 50.0)
+        messages.append(str(picked.value))
+        with pytest.raises(TrimError, match="not a finite frequency") as judged:
+            worst([f for f in cands.values() if f is not None], 50.0)
+        messages.append(str(judged.value))
+    assert messages[0] == messages[2] and messages[1] == messages[3]
+    # without it, both orders agree on the pick and on the worst
+    del forward[0], backward[0]
+    assert pick_code(forward, 50.0) == pick_code(backward, 50.0)
+    assert pick_code(forward, 50.0)[:2] == (2, table[2])
+    finite = [f for f in forward.values() if f is not None]
+    assert worst(finite, 50.0) == worst(reversed(finite), 50.0)
+    assert abs(worst(finite, 50.0) - 100.0 * (62.0 * 89 / 74 / 50.0 - 1)) < 1e-6   # code 31, +49.1%

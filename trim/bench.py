@@ -22,7 +22,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from trim.procedure import SweepError, find_notch, trim  # noqa: E402
+from trim.procedure import SweepError, TrimError, find_notch, trim  # noqa: E402
 from trim.sim import Runner, SimError  # noqa: E402
 
 TRIM_TEMP = 27.0
@@ -92,6 +92,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimError, SweepError) as e:
+    except (SimError, SweepError, TrimError) as e:
         print(f"trim bench failed: {e}", file=sys.stderr)
         sys.exit(1)
