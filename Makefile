@@ -4,6 +4,7 @@
 #   make tables   regenerate the gm/ID tables (sizing/tables/) from ngspice
 #   make cases    regenerate the trim tests' inputs (tests/cases/)
 #   make layout   the drawn core: build/gds/cmult_l.gds and doc/cmult_l_layout.png
+#   make model    the Verilog-A model, compiled by OpenVAF: build/model/wallhum_notch.osdi
 #   make crossings  each block's bench at the crossing corners, outside CI: build/crossings/table.md
 CONFIG := signoff/wallhum-notch.toml
 VENV := build/venv
@@ -15,7 +16,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 # the benches' scripts (python3 trim/bench.py, benches/noise_top.py) run in the project's environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff tables cases crossings layout clean
+.PHONY: sim test pytest signoff tables cases crossings layout model clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -30,10 +31,16 @@ sim: $(PYTHON) layout
 
 test: pytest signoff
 
-pytest: $(PYTHON)
+pytest: $(PYTHON) model
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) layout
+model: build/model/wallhum_notch.osdi
+
+build/model/wallhum_notch.osdi: model/wallhum_notch.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: $(PYTHON) layout model
 	signoff run signoff/cmult_l.toml
 	signoff run $(CONFIG)
 

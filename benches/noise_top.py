@@ -1,50 +1,109 @@
 #!/usr/bin/env python3
-"""Post script of the noise bench: the largest input-referred noise contributors, by block instance.
+"""Post script of the noise bench: the output noise split into white and flicker parts and into block instances.
 
-Reads noise_50.txt and noise_60.txt (ngspice's integrated noise plot, written by benches/noise.sp in
-the run's folder, $SIGNOFF_DIR) and prints, for each range, the five block instances (xf.xu3, xf.xkl,
-...) whose devices add the most input-referred noise over 0.5 to 100 Hz, in uV rms, as
-noise_top<k>_<range>_uvrms, with the instance named on a comment line. A missing file is an error.
+Reads noise_50.txt and noise_60.txt (ngspice's integrated noise plot and gain_dc, written by
+benches/noise.sp in $SIGNOFF_DIR). Every figure is output noise over 0.5 to 100 Hz divided by the DC
+gain, built from the devices' partial sources only. An OSDI device's own total in the output plot is
+not its noise: ngspice fills that slot with the input-referred value of the device's idid source, so
+those totals are never read here.
 """
 import collections
 import math
 import os
-import re
 import sys
 
-LINE = re.compile(r"^inoise_total_(\S+) = (\S+)$")
+PREFIX = "onoise_total_"
+FLICKER = ("flicker", "1overf", "1/f")
+
+
+def integrated(path):
+    """Vectors of the integrated plot as [(name, value)], duplicates kept: PSP names both its
+    channel and its edge flicker sources 'flicker'."""
+    rows = []
+    for line in open(path):
+        if " = " not in line:
+            continue
+        name, value = line.rsplit(" = ", 1)
+        rows.append((name.strip(), float(value)))
+    return rows
+
+
+def partials(rows):
+    """(total, gain, [(instance, white, power)]) from the output-referred vectors; a device with
+    partial sources counts by them, one without by its own total."""
+    values = dict(rows)
+    if PREFIX[:-1] not in values or "gain_dc" not in values:
+        raise ValueError("onoise_total or gain_dc missing")
+    names = [name[len(PREFIX):] for name, _ in rows if name.startswith(PREFIX)]
+    known = set(names)
+    parents = set()
+    sources = []
+    for name, value in rows:
+        if not name.startswith(PREFIX):
+            continue
+        name = name[len(PREFIX):]
+        cuts = [i for i, c in enumerate(name) if c == "_" and name[:i] in known]
+        if cuts:
+            device, suffix = name[:cuts[-1]], name[cuts[-1] + 1:]
+            parents.add(device)
+            sources.append((device, suffix, value))
+        else:
+            sources.append((name, None, value))
+    found = []
+    for device, suffix, value in sources:
+        if suffix is None and device in parents:
+            continue
+        parts = device.split(".")
+        instance = ".".join(parts[1:3]) if len(parts) > 2 else device
+        white = suffix is None or not any(key in suffix for key in FLICKER)
+        found.append((instance, white, value * value))
+    return values[PREFIX[:-1]], values["gain_dc"], found
 
 
 def main():
-    d = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    worst = 0.0
     for rn in (50, 60):
-        path = os.path.join(d, f"noise_{rn}.txt")
+        path = os.path.join(folder, f"noise_{rn}.txt")
         if not os.path.exists(path):
             sys.exit(f"noise post: {path} missing (no valid operating point, or the deck failed)")
-        per = collections.defaultdict(float)
-        seen = 0
-        for ln in open(path):
-            m = LINE.match(ln.strip())
-            if not m:
-                continue
-            name, val = m.group(1), float(m.group(2))
-            parts = name.split(".")
-            # a MOS device's total (its partial sources carry a suffix: _flicker, _idid, ...), or the
-            # source resistor; the block instance is the two levels under the bench (xf.xu3, xf.xkl)
-            if re.fullmatch(r"nsg13_lv_[np]mos", parts[-1]):
-                inst = ".".join(parts[1:3])
-            elif name == "rsrc":
-                inst = "rsrc (bench source, 10 kOhm)"
-            else:
-                continue
-            per[inst] += val * val
-            seen += 1
-        if not seen:
-            sys.exit(f"noise post: no contributions in {path}")
-        top = sorted(per.items(), key=lambda kv: -kv[1])[:5]
-        for k, (inst, p) in enumerate(top, start=1):
-            print(f"# noise {rn} Hz range, contributor {k}: {inst}")
-            print(f"noise_top{k}_{rn}_uvrms = {1e6 * math.sqrt(p):.3f}")
+        try:
+            total, gain, found = partials(integrated(path))
+        except ValueError as err:
+            sys.exit(f"noise post: {path}: {err}")
+
+        # powers referred to the input through the DC gain, in uV^2
+        scale = (1e6 / gain) ** 2
+        total_power = scale * total * total
+        white = collections.defaultdict(float)
+        flicker = collections.defaultdict(float)
+        for instance, is_white, power in found:
+            (white if is_white else flicker)[instance] += scale * power
+        white_sum = sum(white.values())
+        flicker_sum = sum(flicker.values())
+        error = 100 * abs(white_sum + flicker_sum - total_power) / total_power
+        worst = max(worst, error)
+
+        print(f"noise_white_{rn}_uvrms = {math.sqrt(white_sum):.3f}")
+        print(f"noise_flicker_{rn}_uvrms = {math.sqrt(flicker_sum):.3f}")
+        print(f"noise_flicker_{rn}_pct = {100 * flicker_sum / (white_sum + flicker_sum):.2f}")
+        print(f"noise_sum_{rn}_uvrms = {math.sqrt(white_sum + flicker_sum):.3f}")
+        print(f"noise_sum_err_{rn}_pct = {error:.4f}")
+
+        # contributors by power, with their parts and share of the total, down to 0.1% of it
+        instances = sorted(set(white) | set(flicker), key=lambda k: -(white[k] + flicker[k]))
+        for k, instance in enumerate(instances, start=1):
+            power = white[instance] + flicker[instance]
+            if k > 5 and power < 1e-3 * total_power:
+                rest = sum(white[i] + flicker[i] for i in instances[k - 1:])
+                print(f"# noise {rn} Hz range, the other {len(instances) - k + 1}: {math.sqrt(rest):.2f} uV")
+                break
+            line = (f"{instance}: {math.sqrt(power):.2f} uV, white {math.sqrt(white[instance]):.2f}, "
+                    f"flicker {math.sqrt(flicker[instance]):.2f}, {100 * power / total_power:.1f}% of the power")
+            print(f"# noise {rn} Hz range, contributor {k}: {line}")
+            if k <= 5:
+                print(f"noise_top{k}_{rn}_uvrms = {math.sqrt(power):.3f}")
+    print(f"noise_sum_err_pct = {worst:.4f}")
 
 
 if __name__ == "__main__":

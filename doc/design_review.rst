@@ -88,9 +88,9 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
    * - DR12
      - the model misses the conveyor's uncopied x current
      - medium
-     - I_z = alpha (I_x - s C_e v_x)
-     - model bench (not built)
-     - open
+     - I_z = alpha (I_x - s C_e v_x) in model/wallhum_notch.va, C_e measured with y driven (model bench)
+     - model bench: model_agreement 0.19 / 0.19 / 0.24% at tt / ss / ff (signoff sim); C_e moves the notch by under 0.001%, since v(n3) is nulled there (doc/blocks.md, model)
+     - closed for the notch; the code sweeps on the model are still to come
    * - R2-1
      - signed errors let a far-low notch pass
      - high
@@ -142,9 +142,9 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
    * - DR18
      - the 40 uV stretch row is out of reach; per-device noise totals misread
      - low
-     - contributors from partial sources; output figure
-     - noise
-     - open
+     - contributors from partial sources (benches/noise_top.py); output figure over the DC gain
+     - noise: noise_sum (partial sources against the total, 0.0000% by construction, trapezoid check 0.2%); noise_out_50/60 (139.6 uV at tt, missed, listed)
+     - open: the output figure is listed; flicker work not started
    * - DR19
      - a non-monotonic DAC or a lost Z unit passes the rows
      - high
@@ -197,9 +197,9 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
    * - DR27
      - the output-noise target lay below the technique's white floor
      - low
-     - white floor stated first; flicker target
-     - noise
-     - open
+     - white floor stated first; flicker target (noise_out_50/60, 90 uV)
+     - noise: white 79.4 uV, flicker 114.8 uV at tt, 50 Hz range (KL 38.6% of the power)
+     - open: no flicker attempt yet
    * - DR28
      - tt nodesets do not reach ss or ff
      - medium

@@ -52,6 +52,8 @@ the schematic's and the extracted core's figures side by side. Limits are the sp
 | mult_pm, mult_gm: one multiplier at 10 MOhm | >= 55 deg, >= 10 dB | 76.6 deg, 21.6 dB least | conveyor bench |
 | conv_k2_bw | >= 11.6 kHz | 2.27 / 2.09 / 2.05 kHz (listed) | conveyor bench |
 | ota_offset, buffer_offset (sigma) | <= 3 mV | 1.94 mV (50 samples), 1.01 mV (20) | ota and buffer benches |
+| model_agreement: Verilog-A model against the transistors, codes 0, 16, 31, both ranges | <= 1.5% | 0.19 / 0.19 / 0.24% (signoff sim runs) | model bench |
+| noise_out_50 / noise_out_60: output noise 0.5 to 100 Hz over the DC gain | <= 90 uV | 139.6 / 136.6 / 159.7, 125.7 / 123.2 / 143.7 uV (listed) | filter, noise bench |
 | bias_monotonic: least code step | >= 0.5% | 1.33 / 1.32 / 1.07% | bias bench |
 | cmult_l cap_ratio at 75 Hz | 11.00 +/- 1% | 11.073 / 11.077 / 11.084 | extracted core, signoff/cmult_l.toml |
 | core_area (reported) | | 116,316 um2 | drawn core |
@@ -60,7 +62,8 @@ The three planted faults (a lost Z unit, two swapped trim bits, an operating-poi
 rows they must, and so does the drawn core's (a Z unit's drain left open). The input-referred noise
 rows are stretch rows, missed as the design review expects (DR9, DR18). Everything not met or not
 built is in `signoff/pending`, which CI prints: K2's follower bandwidth, the offsets row, two rows
-at the crossing corners, and issue 7's model and datasheet.
+at the crossing corners, the output-noise rows, the in-deck trims' refusals, the model's code sweeps
+and the datasheet.
 
 **Run time** (architecture section 6). `make test`, the drawn core's sign-off and the trim
 procedure's tests included, took 1,080 s (18.0 minutes) of wall time and 91.4 CPU-minutes (user and

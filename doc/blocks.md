@@ -44,6 +44,52 @@ sit on n1, ten Z+ units feed n1 and zneg's eleven Z- units feed n3. Capacitor si
 | rng | range bit (0: 50 Hz, 1: 60 Hz) |
 | vdd, vss | supply |
 
+### Noise
+
+The project's noise figure is the output noise from 0.5 to 100 Hz divided by the DC gain (noise
+bench, code 16, the sweep's |H| at 0.5 Hz as the gain). We state it in two parts. The white part is
+the floor of the technique (DR27): each conveyor copies its x-side pair's shot noise ten times and
+adds that of its ten Z units, about 18 uV a conveyor at 1 nA and 10 MOhm, and that current is
+pinned by K2's swing. The flicker part is the rest, and it is the larger one.
+
+| corner | range | output | white | flicker | flicker share of the power |
+|---|---|---|---|---|---|
+| tt | 50 Hz | 139.6 uV | 79.4 uV | 114.8 uV | 68% |
+| tt | 60 Hz | 125.7 uV | 73.7 uV | 101.8 uV | 66% |
+| ss | 50 Hz | 136.6 uV | 75.2 uV | 114.0 uV | 70% |
+| ss | 60 Hz | 123.2 uV | 70.5 uV | 101.1 uV | 67% |
+| ff | 50 Hz | 159.7 uV | 93.7 uV | 129.3 uV | 66% |
+| ff | 60 Hz | 143.7 uV | 86.7 uV | 114.6 uV | 64% |
+
+The target is the white floor with flicker under a third of the power, 90 uV. It is missed at every
+corner, and at ff, 50 Hz range, the white part alone is above it, so the drawn core is not redrawn
+for flicker (signoff/pending).
+
+The contributors are summed by block instance from each device's partial sources in ngspice's
+integrated noise plot, referred to the output. PSP names them flicker (channel, and a second one for
+the edge transistor, zero in this kit since swedge = 0), idid (the part of the channel thermal noise not correlated with
+the gate), igig (the induced gate noise network, which carries the correlated rest of the channel
+thermal noise into the drain), igs and igd (gate current shot noise), ibs and ibd (junctions), and
+the thermal noise of the gate, bulk, well, junction and access resistors. Only the two flicker
+sources and the resistors' 1/f parts are counted as flicker. At tt, 50 Hz range, flicker is 68% of
+the power, idid 23% and igig 10%, and the rest is under 0.1%. The partial sources add up to
+ngspice's total to better than 1e-6% in power, and the output spectrum integrated in trapezoids
+reads 0.2% above that total.
+
+| contributor (tt, 50 Hz range) | noise | white | flicker | share of the power |
+|---|---|---|---|---|
+| xf.xkl | 86.7 uV | 52.9 uV | 68.7 uV | 38.6% |
+| xf.xk3 | 49.9 uV | 24.7 uV | 43.4 uV | 12.8% |
+| xf.xk1 | 45.8 uV | 19.4 uV | 41.5 uV | 10.8% |
+| xf.xzn | 41.0 uV | 17.3 uV | 37.2 uV | 8.6% |
+| xf.xk2 | 37.2 uV | 24.7 uV | 27.8 uV | 7.1% |
+| xf.xu3 | 32.0 uV | 24.2 uV | 20.9 uV | 5.2% |
+
+The other OTAs give 1.3 to 1.6% each, bias 2.4%, the buffer 0.5% and the source resistor nothing
+to speak of. At ss zneg moves up to third place, and at ff U3 moves up to fourth (signoff sim, noise
+bench at tt, ss and ff, this tree). Note that a PSP device's own total in the output-referred plot
+is not its noise (doc/failures.md 60), so the bench never reads it.
+
 ## ccii
 
 The conveyor is a CCII+ with ten Z+ units. A folded-cascode first stage (NMOS pair XM1/XM2, PMOS fold
@@ -489,6 +535,66 @@ vds (vdsat) in mV, PMOS as magnitudes.
 | M4 | mirror output | 405 (101) | 408 (101) |
 | M6 | second stage | 615 (102) | 465 (102) |
 | M7 | sink | 465 (98) | 615 (98) |
+
+## model
+
+model/wallhum_notch.va is the ladder's node equations of the filter section, with each block reduced
+to the parameters below. model/bench.py (the `model` command bench) fills them at the run's corner
+from block simulations, never from the filter, and then compares the model's notch with the
+transistors' at codes 0, 16 and 31 in both ranges. The blocks run on the bias block's own lines,
+fed by the fixture's 100 nA PTAT reference, and every held pin sits on a buffered copy of vcm.
+
+| parameter | what it is | how it is measured |
+|---|---|---|
+| gm | one OTA unit's transconductance at the code and range | ten units on ibo1 to ibo10, AC input at 55 Hz, outputs held at vcm, mean of the ten; every code in both ranges |
+| go | one unit's output conductance | unit 11, AC on its held output |
+| c1, c2, c3, cl | C' of each group of four cap_cmim | measured in the deck at the corner's cap models, not read from the netlist |
+| cn1, cnl, cn3 | wire and plate loads on the ladder nodes | read from spice/wires.sp (284, 30 and 139 fF) |
+| alpha1, alpha3, alpha2p | Z+ current gain of ccii lt=15u | x driven by an AC current at 55 Hz, y and z held at vcm |
+| alpha2n | zneg's Z- gain on K2's lines | as alpha2p, at zneg's output |
+| alphal | KL's gain, the drawn core cmult_l | its capacitance at n in place (n driven, 30 to 90 Hz) over cl, minus one, taken at each case's notch |
+| gz1, gz3, gz2p, gz2n | Z output conductance | AC on z with x open |
+| gzl | KL's loss conductance | real part of n's admittance in place at 55 Hz |
+| ce2 | K2's x-node capacitance not copied (DR12) | y driven with x open, I_z / (-alpha s v_x), plus the 110 fF of wire and plate load on x2 |
+
+KL's gain is not flat. The drawn core's loop (lt = 10u) peaks, and the gain rises as f^2 from 10.012
+at 39 Hz to 10.040 at 72 Hz (tt). Its n also carries the drawn core's own extracted loads. So the
+bench runs the model once with the 55 Hz current gain, then again with the in-place capacitance at
+that pass's notch. K2's ce2 does not move the notch, because its current is proportional to v(n3),
+which is nulled there, and the OTAs' go moves it by under 0.001%. Both are kept for the response
+around the notch.
+
+Every notch is found by trim.procedure.find_notch on the trim bench's grid (1,000 points a decade,
+0.55 to 1.7 times the range's target). The figures below come from `signoff sim
+signoff/wallhum-notch.toml model --corner C --samples 0` (runs /work/runs/model_tt, model_ss and
+model_ff, cmult_l extracted, the other blocks schematic).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gm, code 16, 50 / 60 Hz (nS) | 50.08 / 60.02 | 50.75 / 60.79 | 50.75 / 60.34 |
+| go, code 16, 60 Hz (pS) | 44.4 | 43.8 | 83.1 |
+| alpha1 = alpha3 = alpha2p | 10.00001 | 10.00001 | 9.99996 |
+| alpha2n | 10.9916 | 10.9962 | 10.9631 |
+| alphal at 55 Hz (current gain) | 10.0235 | 10.0272 | 10.0277 |
+| alphal in place, range 0 code 0 to range 1 code 31 | 10.041 to 10.069 | 10.038 to 10.066 | 10.051 to 10.091 |
+| gz1, gz2p, gz2n, gzl (pS) | 12.8, 12.8, 21.8, 26.9 | 7.2, 7.2, 16.3, 31.6 | 79.0, 77.9, 127.9, 104.5 |
+| c1 / c2 / cl (pF) | 26.872 / 25.564 / 24.563 | 29.552 / 28.113 / 27.013 | 24.193 / 23.015 / 22.114 |
+| ce2 (fF) | 115.8 | 112.4 | 149.6 |
+| largest notch error (%) | 0.189 | 0.187 | 0.244 |
+
+| case | tt, model / transistors (Hz) | ss | ff |
+|---|---|---|---|
+| 50 Hz range, code 0 | 39.227 / 39.194 | 36.169 / 36.136 | 45.000 / 44.943 |
+| 50 Hz range, code 16 | 49.993 / 49.934 | 46.063 / 46.008 | 56.313 / 56.231 |
+| 50 Hz range, code 31 | 60.046 / 59.964 | 55.297 / 55.224 | 67.059 / 66.932 |
+| 60 Hz range, code 0 | 47.019 / 46.968 | 43.335 / 43.289 | 53.365 / 53.301 |
+| 60 Hz range, code 16 | 59.892 / 59.809 | 55.160 / 55.084 | 66.923 / 66.800 |
+| 60 Hz range, code 31 | 71.907 / 71.772 | 66.195 / 66.071 | 79.772 / 79.579 |
+
+The model reads 0.08 to 0.24% high at every corner, against the 1.5% of the model_agreement row. The
+rest of the gap still grows with the notch frequency, so some frequency dependence of the other
+blocks is still missing. The bench takes 1.5 to 1.8 minutes of wall time and 2.1 to 2.6 CPU-minutes a
+corner, running the OTA deck beside the conveyor deck and the filter's six sweeps.
 
 ## Crossings
 

@@ -263,3 +263,34 @@ from the schematic unless said otherwise.
     the supply current is 10% lower, so its 2% band is narrower: ss, range 0, code 0 now leaves it
     until 9.8 ms of the power-up (1.2 ms before) while the ladder swings, and bias_settle_ms reads
     31.2 ms at ss (30.7 before).
+
+## Noise bench
+
+60. **The noise contributors were misread** (DR18). The first post script ranked block instances by
+    the PSP devices' own totals, which gave thousands of uV a block against an output of 139 uV
+    (tt, 50 Hz range). Two things were wrong. The script read the input-referred plot, whose
+    device totals are right and add up to the input figure (8,295 uV), but through the notch they
+    weigh each source by its node's equivalent bandwidth (DR9), so they rank the input figure, not
+    the output. And in the output-referred plot ngspice writes each OSDI device's own total from the
+    wrong vector: for each of the 753 PSP devices it equals exactly that device's input-referred
+    idid partial, and together they read 4,990 uV against the circuit's 138.9 uV. Fix:
+    benches/noise_top.py sums each device's partial sources from the output-referred plot and never
+    reads a device's own total. The partials add up to ngspice's output total to better than 1e-6%
+    in power at every corner, and the noise_sum row holds that within 5%.
+
+## Model bench
+
+61. **KL's current gain read 6.92 and its Z conductance -30.7 nS** (model bench, first run at tt).
+    Cause: the bench held y, z and n at the bias block's own vcm, a diode stack with 10 pF, so the
+    hold sources' AC currents moved vcm and every conveyor's x and y with it. Fix: the block decks hold
+    every pin on a copy of vcm (an E source), and KL then reads 10.024 at 55 Hz.
+62. **The model's notch sat 0.16 to 0.40% above the transistors'** (tt, codes 0 to 31, both ranges),
+    rising with the notch frequency. Cause: KL is not the flat gain the first bench took at 55 Hz.
+    With the drawn core's lt = 10u loop its gain rises as f^2 (10.012 at 39 Hz, 10.024 at 55 Hz,
+    10.040 at 72 Hz), and its n carries the core's own extracted loads, so n sees 0.26% more than
+    (1 + alphal) cl at 55 Hz. Fix: the bench sweeps KL's capacitance in place from 30 to 90 Hz and
+    runs the model a second time with the gain that gives it at each case's first-pass notch. The
+    gap is now 0.09 to 0.19% at tt (0.19, 0.19 and 0.24% at tt, ss and ff). K2's x-node
+    capacitance of DR12 (116 fF on x2 with the wires) was tried and does not move the notch at all,
+    because its current is proportional to v(n3), which is nulled there, and the OTA output
+    conductance (30 to 83 pS) moves it by under 0.001%.
