@@ -74,7 +74,7 @@ because the start-up bench's power-up ran at 0.5 us steps: its ff run took 12 mi
 19 under the run's load. Its step is now a twentieth of the fastest loop's period, found in the bench
 (at most 1 us), after the buffer's loop was slowed from 76 to 25 kHz at ff (doc/failures.md 59); the
 ff run took 9.8 minutes under the run's load. doc/blocks.md has the table per bench.
-`make sim` took 39 s of wall time on the same machine (ac and power at tt, the layout drawn first).
+`make sim` took 44 s of wall time on the same machine at commit acf9e79 (ac and power at tt, the layout drawn first).
 
 ## Commands
 
