@@ -52,7 +52,7 @@ the schematic's and the extracted core's figures side by side. Limits are the sp
 | mult_pm, mult_gm: one multiplier at 10 MOhm | >= 55 deg, >= 10 dB | 76.6 deg, 21.6 dB least | conveyor bench |
 | conv_k2_bw | >= 11.6 kHz | 2.27 / 2.09 / 2.05 kHz (listed) | conveyor bench |
 | ota_offset, buffer_offset (sigma) | <= 3 mV | 1.94 mV (50 samples), 1.01 mV (20) | ota and buffer benches |
-| model_agreement: Verilog-A model against the transistors, codes 0, 16, 31, both ranges | <= 1.5% | 0.19 / 0.19 / 0.24% (signoff sim runs) | model bench |
+| model_agreement: Verilog-A model against the transistors, codes 0, 16, 31, both ranges | <= 1.5% | 0.19 / 0.19 / 0.24% (CI run of 29bc693) | model bench |
 | noise_out_50 / noise_out_60: output noise 0.5 to 100 Hz over the DC gain | <= 90 uV | 139.6 / 136.6 / 159.7, 125.7 / 123.2 / 143.7 uV (listed) | filter, noise bench |
 | bias_monotonic: least code step | >= 0.5% | 1.33 / 1.32 / 1.07% | bias bench |
 | cmult_l cap_ratio at 75 Hz | 11.00 +/- 1% | 11.073 / 11.077 / 11.084 | extracted core, signoff/cmult_l.toml |
@@ -67,9 +67,10 @@ and the datasheet.
 
 **Run time** (architecture section 6). `make test`, the drawn core's sign-off and the trim
 procedure's tests included, took 1,080 s (18.0 minutes) of wall time and 91.4 CPU-minutes (user and
-system) on 8 cores in the CI run of commit 454696b, against budgets of 25 minutes and 190
-CPU-minutes; on a 2-core machine that is about 46 minutes, inside CI's 120 (an estimate from the CPU
-time, not a run). Before this commit four CI runs took 18.9 to 27.1 minutes, one over the budget,
+system) on 8 cores in the CI run of commit 454696b, and 1,189 s (19.8 minutes) and 106.6
+CPU-minutes in that of commit 29bc693, which adds the model bench and its fault, against budgets of
+25 minutes and 190 CPU-minutes; on a 2-core machine that is about 53 minutes, inside CI's 120 (an
+estimate from the CPU time, not a run). Before this commit four CI runs took 18.9 to 27.1 minutes, one over the budget,
 because the start-up bench's power-up ran at 0.5 us steps: its ff run took 12 minutes alone and up to
 19 under the run's load. Its step is now a twentieth of the fastest loop's period, found in the bench
 (at most 1 us), after the buffer's loop was slowed from 76 to 25 kHz at ff (doc/failures.md 59); the
