@@ -193,18 +193,15 @@ def finish_deck(started):
 
 
 def osdi_path(env):
-    """The model compiled here; build/model's copy when openvaf is missing."""
+    """The model compiled here by openvaf."""
     source = os.path.join(ROOT, "model", "wallhum_notch.va")
     target = os.path.join(env["dir"], "wallhum_notch.osdi")
-    if shutil.which("openvaf"):
-        run = subprocess.run(["openvaf", source, "-o", target], capture_output=True, text=True)
-        if run.returncode != 0:
-            raise SimError(f"openvaf failed: {run.stderr.strip()[-200:]}")
-        return target
-    built = os.path.join(ROOT, "build", "model", "wallhum_notch.osdi")
-    if not os.path.exists(built):
-        raise SimError("no openvaf and no build/model/wallhum_notch.osdi")
-    return built
+    if not shutil.which("openvaf"):
+        raise SimError("openvaf is not installed")
+    run = subprocess.run(["openvaf", source, "-o", target], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise SimError(f"openvaf failed: {run.stderr.strip()[-200:]}")
+    return target
 
 
 def model_notches(params, gms, alphal, osdi, env):
@@ -248,8 +245,9 @@ def model_notches(params, gms, alphal, osdi, env):
     return notches
 
 
-def characterise(run, env, otas):
-    """The conveyor deck, then the transistors' six sweeps, while the OTA deck runs; their figures."""
+def characterise(run, env):
+    """The OTA deck, the conveyor deck, then the transistors' six sweeps, one ngspice at a time."""
+    ota = finish_deck(start_deck("otas", ota_deck(run.vdd), env))
     kl_file = os.path.join(env["dir"], "kl_gain.txt")
     if os.path.exists(kl_file):
         os.remove(kl_file)
@@ -262,7 +260,6 @@ def characterise(run, env, otas):
         target = 50.0 if rng == 0 else 60.0
         f, m = run.sweep(code, rng, run.temp, WINDOW[0] * target, WINDOW[1] * target)
         spice[(rng, code)] = find_notch(f, m)[0]
-    ota = finish_deck(otas)
     return conv, kl_gain, spice, ota
 
 
@@ -271,14 +268,8 @@ def main():
     run = Runner()
     env = {"dir": run.dir}
 
-    # ---- blocks, beside the transistors' sweeps (three ngspice processes at most)
-    otas = start_deck("otas", ota_deck(run.vdd), env)
-    try:
-        blocks = characterise(run, env, otas)
-    finally:
-        if otas[1].poll() is None:
-            otas[1].kill()
-    conv, kl_gain, spice, ota = blocks
+    # ---- blocks, then the transistors' sweeps
+    conv, kl_gain, spice, ota = characterise(run, env)
     needed = ["dalpha_k1", "dalpha_k3", "dalpha_k2p", "dalpha_k2n", "dalpha_kl", "gz_k1", "gz_k3", "gz_k2p",
               "gz_k2n", "gz_kl", "izce_k2"] + [f"cap_{n}" for n in GROUPS]
     needed += [f"{q}_r{r}_c{c}" for q in ("gm", "go") for r in (0, 1) for c in range(32)]
@@ -297,8 +288,8 @@ def main():
         "cn1": loads.get("n1", 0.0), "cnl": loads.get("nl", 0.0), "cn3": loads.get("n3", 0.0),
         "alpha1": conv["alpha_k1"], "alpha2p": alpha2p, "alpha2n": conv["alpha_k2n"],
         "alpha3": conv["alpha_k3"], "alphal": conv["alpha_kl"],
-        "gz1": abs(conv["gz_k1"]), "gz2p": abs(conv["gz_k2p"]), "gz2n": abs(conv["gz_k2n"]),
-        "gz3": abs(conv["gz_k3"]), "gzl": abs(conv["gz_kl"]),
+        "gz1": conv["gz_k1"], "gz2p": conv["gz_k2p"], "gz2n": conv["gz_k2n"],
+        "gz3": conv["gz_k3"], "gzl": conv["gz_kl"],
         # the conveyor's own x-node capacitance, and the wire and plate loads on x2
         "ce2": conv["izce_k2"] / alpha2p + loads.get("x2", 0.0),
     }
@@ -306,7 +297,12 @@ def main():
     for r in (0, 1):
         for c in range(32):
             gms[(r, c)] = ota[f"gm_r{r}_c{c}"]
-            gms[("go", r, c)] = max(ota[f"go_r{r}_c{c}"], 0.0)
+            gms[("go", r, c)] = ota[f"go_r{r}_c{c}"]
+    # a conductance that reads negative is a measurement fault, not a device
+    negative = [k for k in ("gz1", "gz2p", "gz2n", "gz3", "gzl") if not params[k] >= 0]
+    negative += [f"go_r{k[1]}_c{k[2]}" for k, v in gms.items() if k[0] == "go" and not v >= 0]
+    if negative:
+        raise SimError(f"{negative[0]} reads negative")
 
     # ---- notches: model and transistors on the same grid
     # KL as its current gain at 55 Hz, then as the gain that gives its in-place capacitance at the
