@@ -68,9 +68,10 @@ and the datasheet.
 **Run time** (architecture section 6). `make test`, the drawn core's sign-off and the trim
 procedure's tests included, took 1,080 s (18.0 minutes) of wall time and 91.4 CPU-minutes (user and
 system) on 8 cores in the CI run of commit 454696b, and 1,189 s (19.8 minutes) and 106.6
-CPU-minutes in that of commit 29bc693, which adds the model bench and its fault, against budgets of
-25 minutes and 190 CPU-minutes; on a 2-core machine that is about 53 minutes, inside CI's 120 (an
-estimate from the CPU time, not a run). Before this commit four CI runs took 18.9 to 27.1 minutes, one over the budget,
+CPU-minutes in that of commit 29bc693, which adds the model bench and its fault, and 1,247 s (20.8
+minutes) and 112.0 CPU-minutes in that of commit f775b78 (the model bench's decks one at a time),
+against budgets of 25 minutes and 190 CPU-minutes; on a 2-core machine that is about 56 minutes,
+inside CI's 120 (an estimate from the CPU time, not a run). Before this commit four CI runs took 18.9 to 27.1 minutes, one over the budget,
 because the start-up bench's power-up ran at 0.5 us steps: its ff run took 12 minutes alone and up to
 19 under the run's load. Its step is now a twentieth of the fastest loop's period, found in the bench
 (at most 1 us), after the buffer's loop was slowed from 76 to 25 kHz at ff (doc/failures.md 59); the
