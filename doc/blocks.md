@@ -670,7 +670,7 @@ a sine was set as a parameter (DR15).
 | bias | 3 | 67 | 65 | 1.2 | 0.4 min |
 | ota | 53 (3 corners, 50 samples at tt) | 31 | 0 | 0.5 | under 0.1 min |
 | buffer | 20 (samples at tt) | 7 | 0 | under 0.1 | under 0.1 min |
-| model (command bench; CI run of 29bc693) | 3 | 64 ota operating points, block decks, 12 filter sweeps | one a sweep | 6.1 | 2.1 min |
+| model (command bench; CI run of f775b78) | 3 | 64 ota operating points, block decks, 12 filter sweeps | one a sweep | 7.8 | 2.8 min |
 
 The start-up bench is the largest and sets the wall time. Its power-up runs at a twentieth of the
 fastest loop's period, which the bench finds at each case's operating point by breaking the five
