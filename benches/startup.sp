@@ -113,8 +113,8 @@ foreach index 0 1
       let tmp = 1e6*$tmx
       echo "tstep_us_$case = $&tmp"
       * power-up from every node at 0 V, at the run's own Newton tolerances (signoff's reltol 1e-4,
-      * vntol 1 uV): at the fixture's tighter ones the rising reference's corner at vdd stopped the
-      * power-up on a step too small (0.13 ms in at ss). The next reset brings the fixture's back.
+      * vntol 1 uV), as it ran before it took the fixture's sources; the fixture's tighter ones were
+      * not tried at the 1 us cap. The next reset brings the fixture's back.
       alterparam ramp=1
       reset
       option reltol=1e-4

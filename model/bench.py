@@ -20,6 +20,7 @@ WINDOW = (0.55, 1.7)         # sweep span around the target, as the trim bench's
 KL_SPAN = (30.0, 90.0)       # KL's gain sweep, over every notch of codes 0 to 31
 KL_POINTS = 121
 CASES = [(rng, code) for rng in (0, 1) for code in (0, 16, 31)]
+TARGET = {0: 50.0, 1: 60.0}  # notch of each range, Hz
 UNITS = 11                   # OTA units in the filter, all on the bias block's lines
 
 # cap_cmim groups of the filter (w = l in um, four devices each)
@@ -204,21 +205,21 @@ def osdi_path(env):
     return target
 
 
-def model_notches(params, gms, alphal, osdi, env):
+def model_notches(params, gm, go, alphal, osdi, env):
     """The model's notch at each case, on the transistors' grid, with KL's gain alphal[case]."""
     shared = " ".join(f"{k}={v:.8g}" for k, v in params.items() if k != "alphal")
     lines = ["wallhum-notch model bench: the Verilog-A filter", ".control", f"pre_osdi {osdi}", ".endc",
              "Vref ref 0 0.6"]
     for rng, code in CASES:
         tag = f"r{rng}c{code}"
-        lines += [f".model wn_{tag} wallhum_notch gm={gms[(rng, code)]:.8g} go={gms[('go', rng, code)]:.8g}"
+        lines += [f".model wn_{tag} wallhum_notch gm={gm[(rng, code)]:.8g} go={go[(rng, code)]:.8g}"
                   f" alphal={alphal[(rng, code)]:.8g} {shared}",
                   f"Vs_{tag} src_{tag} ref dc 0 ac 1", f"Rs_{tag} src_{tag} in_{tag} 10k",
                   f"N_{tag} in_{tag} out_{tag} ref wn_{tag}", f"Cl_{tag} out_{tag} 0 5p"]
     lines.append(".control")
     files = {}
     for rng in (0, 1):
-        target = 50.0 if rng == 0 else 60.0
+        target = TARGET[rng]
         lines.append(f"ac dec 1000 {WINDOW[0] * target:.6g} {WINDOW[1] * target:.6g}")
         for r, code in CASES:
             if r == rng:
@@ -257,7 +258,7 @@ def characterise(run, env):
     kl_gain = np.loadtxt(kl_file, ndmin=2)
     spice = {}
     for rng, code in CASES:
-        target = 50.0 if rng == 0 else 60.0
+        target = TARGET[rng]
         f, m = run.sweep(code, rng, run.temp, WINDOW[0] * target, WINDOW[1] * target)
         spice[(rng, code)] = find_notch(f, m)[0]
     return conv, kl_gain, spice, ota
@@ -293,14 +294,11 @@ def main():
         # the conveyor's own x-node capacitance, and the wire and plate loads on x2
         "ce2": conv["izce_k2"] / alpha2p + loads.get("x2", 0.0),
     }
-    gms = {}
-    for r in (0, 1):
-        for c in range(32):
-            gms[(r, c)] = ota[f"gm_r{r}_c{c}"]
-            gms[("go", r, c)] = ota[f"go_r{r}_c{c}"]
+    gm = {(r, c): ota[f"gm_r{r}_c{c}"] for r in (0, 1) for c in range(32)}
+    go = {(r, c): ota[f"go_r{r}_c{c}"] for r in (0, 1) for c in range(32)}
     # a conductance that reads negative is a measurement fault, not a device
     negative = [k for k in ("gz1", "gz2p", "gz2n", "gz3", "gzl") if not params[k] >= 0]
-    negative += [f"go_r{k[1]}_c{k[2]}" for k, v in gms.items() if k[0] == "go" and not v >= 0]
+    negative += [f"go_r{r}_c{c}" for (r, c), v in go.items() if not v >= 0]
     if negative:
         raise SimError(f"{negative[0]} reads negative")
 
@@ -309,10 +307,10 @@ def main():
     # notch of that first pass: the drawn core's own loads on n and x are folded in
     osdi = osdi_path(env)
     alphal = {case: params["alphal"] for case in CASES}
-    model = model_notches(params, gms, alphal, osdi, env)
+    model = model_notches(params, gm, go, alphal, osdi, env)
     alphal = {case: float(np.interp(model[case], kl_gain[:, 0], kl_gain[:, 1])) / params["cl"] - 1
               for case in CASES}
-    model = model_notches(params, gms, alphal, osdi, env)
+    model = model_notches(params, gm, go, alphal, osdi, env)
     errors = []
     cases = {}
     for rng, code in CASES:
@@ -323,7 +321,7 @@ def main():
     # ---- figures
     print(f"temp_c = {run.temp:g}")
     for (rng, code), (fm, ft) in cases.items():
-        rn = 50 if rng == 0 else 60
+        rn = int(TARGET[rng])
         print(f"notch_model_{rn}_c{code}_hz = {fm:.5f}")
         print(f"notch_spice_{rn}_c{code}_hz = {ft:.5f}")
         print(f"notch_err_{rn}_c{code}_pct = {100.0 * (fm - ft) / ft:.4f}")
@@ -339,12 +337,12 @@ def main():
     print(f"ce2_ff = {params['ce2'] * 1e15:.3f}")
     print(f"ceff_kl_pf = {conv['ceff_kl'] * 1e12:.4f}")
     for r in (0, 1):
-        rn = 50 if r == 0 else 60
+        rn = int(TARGET[r])
         for c in (0, 16, 31):
-            print(f"gm_{rn}_c{c}_ns = {gms[(r, c)] * 1e9:.5f}")
-            print(f"go_{rn}_c{c}_ps = {gms[('go', r, c)] * 1e12:.4f}")
+            print(f"gm_{rn}_c{c}_ns = {gm[(r, c)] * 1e9:.5f}")
+            print(f"go_{rn}_c{c}_ps = {go[(r, c)] * 1e12:.4f}")
     for r in (0, 1):
-        print(f"# gm_ns range {r}: " + " ".join(f"{gms[(r, c)] * 1e9:.4f}" for c in range(32)))
+        print(f"# gm_ns range {r}: " + " ".join(f"{gm[(r, c)] * 1e9:.4f}" for c in range(32)))
     for name in ("cn1", "cnl", "cn3"):
         print(f"# {name} = {params[name] * 1e15:.1f} fF (spice/wires.sp)")
     print(f"runs = {run.count}")
