@@ -6,6 +6,7 @@
 #   make layout   the drawn core: build/gds/cmult_l.gds and doc/cmult_l_layout.png
 #   make model    the Verilog-A model, compiled by OpenVAF: build/model/wallhum_notch.osdi
 #   make crossings  each block's bench at the crossing corners, outside CI: build/crossings/table.md
+#   make datasheet  the datasheet's plots and figure table from the last `make test`: RUN="CI run of ..."
 CONFIG := signoff/wallhum-notch.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -16,7 +17,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 # the benches' scripts (python3 trim/bench.py, benches/noise_top.py) run in the project's environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test pytest signoff tables cases crossings layout model clean
+.PHONY: sim test pytest signoff tables cases crossings datasheet layout model clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -64,6 +65,12 @@ crossings: $(PYTHON) layout
 		| tee build/crossings/cmult_l.log || [ $$? -eq 1 ]
 	$(PYTHON) doc/crossings.py signoff/crossings.toml build/crossings/blocks "$(CROSSING_BENCHES)" \
 		signoff/cmult_l.crossings.toml build/crossings/cmult_l cmult_l | tee build/crossings/table.md
+
+RUN ?= the last make test
+datasheet: $(PYTHON)
+	$(PYTHON) doc/datasheet_plots.py build/signoff/wallhum-notch/spec "$(RUN)"
+	$(PYTHON) doc/datasheet_table.py "$(RUN)" $(CONFIG) build/signoff/wallhum-notch \
+		signoff/cmult_l.toml build/signoff/cmult_l
 
 layout:
 	mkdir -p build/gds

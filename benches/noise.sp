@@ -5,8 +5,9 @@ wallhum-notch noise bench: input-referred and output noise from 0.5 to 100 Hz in
 * referral divides by |H|^2, which the notch makes small: each source weighs by its equivalent
 * bandwidth (DR9). The output figure divides the output noise by the DC gain, taken as |H| at the
 * sweep's first point, 0.5 Hz (within 0.01 dB of the ac bench's 0.1 Hz figure). The integrated plot
-* (every device's partial sources, and gain_dc) is written to noise_<range>.txt; benches/noise_top.py
-* splits it into white and flicker parts and block instances. The default sparse solver: KLU breaks
+* (every device's partial sources, and gain_dc) is written to noise_<range>.txt, the spectral plot to
+* noise_spectrum_<range>.raw; benches/noise_top.py splits both into white and flicker parts and block
+* instances. The default sparse solver: KLU breaks
 * .noise. The range is a parameter set before the 60 Hz range's operating point, followed by a reset
 * (DR15).
 .include benches/fixture.inc
@@ -37,6 +38,7 @@ foreach r 0 1
     let spectrum = 1e6*sqrt(power[length(power)-1])/gain
     set gdc = "$&gain"
     set nspec = "$&spectrum"
+    write noise_spectrum_{$rn}.raw
     setplot next
     let gain_dc = $gdc
     let nin = 1e6*inoise_total

@@ -3,7 +3,9 @@
 
 Reads noise_50.txt and noise_60.txt (ngspice's integrated noise plot and gain_dc, written by
 benches/noise.sp in $SIGNOFF_DIR). Every figure is output noise over 0.5 to 100 Hz divided by the DC
-gain, built from the devices' partial sources only. An OSDI device's own total in the output plot is
+gain, built from the devices' partial sources only. The spectral plots (noise_spectrum_<range>.raw)
+are split the same way into noise_spectrum_<range>.csv, the density of the total, its white and flicker
+parts and the five largest contributors, for the datasheet's plot. An OSDI device's own total in the output plot is
 not its noise: ngspice fills that slot with the input-referred value of the device's idid source, so
 those totals are never read here.
 """
@@ -11,6 +13,8 @@ import collections
 import math
 import os
 import sys
+
+import numpy as np
 
 PREFIX = "onoise_total_"
 FLICKER = ("flicker", "1overf", "1/f")
@@ -60,6 +64,64 @@ def partials(rows):
     return values[PREFIX[:-1]], values["gain_dc"], found
 
 
+def read_raw(path):
+    """Names and values (points x vectors) of a real binary rawfile written by ngspice."""
+    with open(path, "rb") as fh:
+        data = fh.read()
+    head, sep, body = data.partition(b"Binary:\n")
+    if not sep:
+        raise ValueError("not a binary rawfile")
+    lines = head.decode().splitlines()
+    fields = {ln.split(":", 1)[0]: ln.split(":", 1)[1].strip() for ln in lines if ":" in ln}
+    if fields.get("Flags") != "real":
+        raise ValueError(f"flags {fields.get('Flags')!r}, not real")
+    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    start = lines.index("Variables:") + 1
+    names = [ln.split()[1] for ln in lines[start:start + count]]
+    values = np.frombuffer(body, dtype="<f8")
+    if values.size != count * points:
+        raise ValueError(f"{values.size} values for {count} vectors of {points} points")
+    return names, values.reshape(points, count)
+
+
+def spectrum(path, gain, ranked, out):
+    """The spectral plot split like the integrated one, written as densities in nV/sqrt(Hz) over the
+    DC gain: total, white, flicker, the ranked contributors and the rest."""
+    names, values = read_raw(path)
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise ValueError("no frequency or onoise_spectrum vector")
+    rows = [("gain_dc", gain)]
+    for k, name in enumerate(names):
+        if name == "onoise_spectrum":
+            rows.append(("onoise_total", values[:, k]))
+        elif name.startswith("onoise_"):
+            rows.append((PREFIX + name[len("onoise_"):], values[:, k]))
+    total, _, found = partials(rows)
+    scale = (1e9 / gain) ** 2
+    white = np.zeros(len(values))
+    flicker = np.zeros(len(values))
+    shares = collections.defaultdict(lambda: np.zeros(len(values)))
+    for instance, is_white, power in found:
+        if is_white:
+            white += scale * power
+        else:
+            flicker += scale * power
+        shares[instance] += scale * power
+    columns = {"freq_hz": values[:, 0], "total": np.sqrt(scale) * total, "white": np.sqrt(white),
+               "flicker": np.sqrt(flicker)}
+    rest = white + flicker
+    for instance in ranked:
+        columns[instance] = np.sqrt(shares[instance])
+        rest = rest - shares[instance]
+    columns["rest"] = np.sqrt(np.maximum(rest, 0.0))
+    with open(out, "w") as fh:
+        fh.write(f"# wallhum-notch noise bench (benches/noise_top.py): output noise density over the DC"
+                 f" gain, nV/sqrt(Hz), from {os.path.basename(path)}\n")
+        fh.write(",".join(columns) + "\n")
+        for k in range(len(values)):
+            fh.write(",".join(f"{col[k]:.6g}" for col in columns.values()) + "\n")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     worst = 0.0
@@ -103,6 +165,12 @@ def main():
             print(f"# noise {rn} Hz range, contributor {k}: {line}")
             if k <= 5:
                 print(f"noise_top{k}_{rn}_uvrms = {math.sqrt(power):.3f}")
+
+        raw = os.path.join(folder, f"noise_spectrum_{rn}.raw")
+        try:
+            spectrum(raw, gain, instances[:5], os.path.join(folder, f"noise_spectrum_{rn}.csv"))
+        except (OSError, ValueError, KeyError) as err:
+            sys.exit(f"noise post: {raw}: {err}")
     print(f"noise_sum_err_pct = {worst:.4f}")
 
 

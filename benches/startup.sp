@@ -101,7 +101,9 @@ foreach index 0 1
     set gmmin = 1000
     set nloop = 0
     set futop = 0
+    set loopquiet
     source benches/loops.ngs
+    unset loopquiet
 
     * power-up from every node at 0 V, once all five loops were measured
     let stepok = ($nloop eq 5)*($futop gt 0)

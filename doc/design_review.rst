@@ -90,13 +90,13 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
      - medium
      - I_z = alpha (I_x - s C_e v_x) in model/wallhum_notch.va, C_e measured with y driven (model bench)
      - model bench: model_agreement 0.19 / 0.19 / 0.24% at tt / ss / ff (signoff sim); C_e moves the notch by under 0.001%, since v(n3) is nulled there (doc/blocks.md, model)
-     - closed for the notch; the code sweeps on the model are still to come
+     - closed: every code in both ranges is swept on the model at tt, ss and ff and trimmed there (model_trim_50, model_trim_60; doc/trim_codes.png)
    * - R2-1
      - signed errors let a far-low notch pass
      - high
      - magnitudes printed, signed values beside them
-     - tests/test_trim_bench.py
-     - closed for trim and drift; model open
+     - tests/test_trim_bench.py; the model bench prints trim_50_err_pct and trim_60_err_pct as magnitudes, signed beside them
+     - closed
    * - R2-2
      - depth and ripple judged at code 16, not the trimmed code
      - medium
@@ -124,7 +124,7 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
    * - DR15
      - altering pins between operating points voids mismatch sample 29
      - medium
-     - code, range and the sine are parameters set before every operating point, each followed by a reset (ac, thd, power, noise, loop, stability, startup, trim)
+     - code, range and the sine are parameters set before every operating point, each followed by a reset (ac, thd, power, noise, loop, stability, startup, trim, and the model bench's OTA deck)
      - ac with 50 samples (depth_50_mismatch, depth_60_mismatch)
      - closed: 50 of 50 samples give figures at tt (ac, signoff sim, drawn core extracted)
    * - DR16

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """wallhum-notch model bench: the Verilog-A model characterised from block simulations at the run's
-corner, and its notch against the transistors' at codes 0, 16 and 31 in both ranges."""
+corner, its notch against the transistors' at codes 0, 16 and 31 in both ranges, and every code in
+both ranges swept on it and trimmed by the trim procedure (model_codes.csv in the run folder)."""
 import os
 import re
 import shutil
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from trim.procedure import SweepError, find_notch  # noqa: E402
+from trim.procedure import SweepError, TrimError, check_law, find_notch, pick_code, trim  # noqa: E402
 from trim.sim import Runner, SimError, parse_figures  # noqa: E402
 
 FREQ = 55.0                  # characterisation frequency, between the two notches
@@ -20,27 +21,15 @@ WINDOW = (0.55, 1.7)         # sweep span around the target, as the trim bench's
 KL_SPAN = (30.0, 90.0)       # KL's gain sweep, over every notch of codes 0 to 31
 KL_POINTS = 121
 CASES = [(rng, code) for rng in (0, 1) for code in (0, 16, 31)]
+ALL_CODES = [(rng, code) for rng in (0, 1) for code in range(32)]
 TARGET = {0: 50.0, 1: 60.0}  # notch of each range, Hz
 UNITS = 11                   # OTA units in the filter, all on the bias block's lines
 
 # cap_cmim groups of the filter (w = l in um, four devices each)
 GROUPS = {"c1": 66.87, "c2": 65.22, "c3": 66.87, "cl": 63.93}
 
-TRIM_PINS = """\
-Vt0 t0 0 dc {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1 t1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 t2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 t3 0 dc {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4 t4 0 dc {vdd*(floor(code/16)-2*floor(code/32))}
-Vrng rng 0 dc {vdd*rng}
-"""
-
-BIAS = """\
-.param code=16 rng=0
-vdd vdd 0 {vdd}
-vss vss 0 0
-Bref vdd iref I=100n*(temper+273.15)/300.15
-""" + TRIM_PINS + """\
+# the fixture's supply, reference and trim-pin sources, then the bias block as the filter has it
+BIAS = f""".include {os.path.join(ROOT, 'benches', 'sources.inc')}
 Xbias iref t0 t1 t2 t3 t4 rng ibo1 ibo2 ibo3 ibo4 ibo5 ibo6 ibo7 ibo8 ibo9 ibo10 ibo11
 + ibk1 ibk2 ibk3 ibk4 ibb vcm vdd vss bias
 XCvcma vcm vss cap_cmim w=57.6u l=57.6u
@@ -51,11 +40,10 @@ Ecm vcmh 0 vcm 0 1
 """
 
 
-def ota_deck(vdd):
+def ota_deck():
     """Eleven ota units on the bias block's lines, outputs held at vcm. Units 1 to 10 take an AC
-    input (gm), unit 11 an AC output (go), so one AC run gives both. The trim pins are altered from
-    code to code, which saves a fifth of the deck's time against alterparam and reset; the bench runs
-    at sample 0 only, and the gm read either way agree to 0.03%."""
+    input (gm), unit 11 an AC output (go), so one AC run gives both. Each code and range is set as
+    parameters and the circuit reset before its operating point (DR15)."""
     lines = [BIAS, "Vin inp vcmh dc 0 ac 1", "Voh oh vcmh dc 0 ac 1"]
     for k in range(1, UNITS):
         lines.append(f"Xu{k} inp vcmh o{k} ibo{k} vdd vss ota")
@@ -67,8 +55,7 @@ def ota_deck(vdd):
     for rng in (0, 1):
         for code in range(32):
             tag = f"r{rng}_c{code}"
-            ctl += [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(5)]
-            ctl += [f"alter vrng dc = {vdd * rng:g}",
+            ctl += [f"alterparam code = {code}", f"alterparam rng = {rng}", "reset",
                     f"ac lin 1 {FREQ:g} {FREQ:g}",
                     f"let g = real({out})/{UNITS - 1}", f'echo "gm_{tag} = $&g"',
                     f"let g = -real(i(vo{UNITS}))", f'echo "go_{tag} = $&g"']
@@ -206,11 +193,12 @@ def osdi_path(env):
 
 
 def model_notches(params, gm, go, alphal, osdi, env):
-    """The model's notch at each case, on the transistors' grid, with KL's gain alphal[case]."""
+    """The model's notch (Hz) and depth (|H|min) at every code in both ranges, on the transistors'
+    grid, with KL's gain alphal[case]."""
     shared = " ".join(f"{k}={v:.8g}" for k, v in params.items() if k != "alphal")
     lines = ["wallhum-notch model bench: the Verilog-A filter", ".control", f"pre_osdi {osdi}", ".endc",
              "Vref ref 0 0.6"]
-    for rng, code in CASES:
+    for rng, code in ALL_CODES:
         tag = f"r{rng}c{code}"
         lines += [f".model wn_{tag} wallhum_notch gm={gm[(rng, code)]:.8g} go={go[(rng, code)]:.8g}"
                   f" alphal={alphal[(rng, code)]:.8g} {shared}",
@@ -221,11 +209,8 @@ def model_notches(params, gm, go, alphal, osdi, env):
     for rng in (0, 1):
         target = TARGET[rng]
         lines.append(f"ac dec 1000 {WINDOW[0] * target:.6g} {WINDOW[1] * target:.6g}")
-        for r, code in CASES:
-            if r == rng:
-                tag = f"r{rng}c{code}"
-                files[(rng, code)] = os.path.join(env["dir"], f"model_{tag}.txt")
-                lines.append(f"wrdata {files[(rng, code)]} vm(out_{tag})")
+        files[rng] = os.path.join(env["dir"], f"model_range{rng}.txt")
+        lines.append(f"wrdata {files[rng]} " + " ".join(f"vm(out_r{rng}c{code})" for code in range(32)))
     lines += [".endc", ".end"]
     path = os.path.join(env["dir"], "model_filter.sp")
     open(path, "w").write("\n".join(lines) + "\n")
@@ -238,17 +223,50 @@ def model_notches(params, gm, go, alphal, osdi, env):
     if run.returncode != 0 or any(ln.lower().startswith("error") for ln in log.splitlines()):
         raise SimError("model filter: ngspice failed")
     notches = {}
-    for case, f in files.items():
+    for rng, f in files.items():
         if not os.path.exists(f):
-            raise SimError(f"model filter: no sweep for {case}")
+            raise SimError(f"model filter: no sweep for range {rng}")
+        # wrdata writes a frequency column before each vector
         data = np.loadtxt(f, ndmin=2)
-        notches[case] = find_notch(data[:, 0], data[:, 1])[0]
+        if data.shape[1] != 64:
+            raise SimError(f"model filter: range {rng} sweep has {data.shape[1]} columns, not 64")
+        for code in range(32):
+            notches[(rng, code)] = find_notch(data[:, 2 * code], data[:, 2 * code + 1])
     return notches
+
+
+def code_sweeps(notches):
+    """The trim procedure on the model's sweeps: the search the trim bench makes, and the pick over
+    all 32 codes, which must agree. CodeLawError when the notch does not rise with code."""
+    picks = {}
+    for rng, target in TARGET.items():
+        every = {code: notches[(rng, code)][0] for code in range(32)}
+        check_law(every)
+        search = trim(lambda code: every[code], target)
+        picked = pick_code(every, target)
+        if picked[0] != search["code"]:
+            raise TrimError(f"range {rng}: the search picks code {search['code']} and the pick over"
+                            f" every code {picked[0]}")
+        picks[rng] = search
+    return picks
+
+
+def write_codes(notches, picks, temp, path):
+    """The model's notch at every code in both ranges, the picked code marked."""
+    with open(path, "w") as f:
+        f.write("# wallhum-notch model bench (model/bench.py): the Verilog-A model's notch at every code,"
+                f" {os.environ.get('SIGNOFF_CORNER', '?')}, {temp:g} C\n")
+        f.write("source,corner,range_hz,code,notch_hz,depth_db,picked\n")
+        for rng, code in ALL_CODES:
+            fn, depth = notches[(rng, code)]
+            mark = int(picks[rng]["code"] == code)
+            f.write(f"model,{os.environ.get('SIGNOFF_CORNER', '?')},{int(TARGET[rng])},{code},{fn:.5f},"
+                    f"{20 * np.log10(depth):.2f},{mark}\n")
 
 
 def characterise(run, env):
     """The OTA deck, the conveyor deck, then the transistors' six sweeps, one ngspice at a time."""
-    ota = finish_deck(start_deck("otas", ota_deck(run.vdd), env))
+    ota = finish_deck(start_deck("otas", ota_deck(), env))
     kl_file = os.path.join(env["dir"], "kl_gain.txt")
     if os.path.exists(kl_file):
         os.remove(kl_file)
@@ -306,17 +324,24 @@ def main():
     # KL as its current gain at 55 Hz, then as the gain that gives its in-place capacitance at the
     # notch of that first pass: the drawn core's own loads on n and x are folded in
     osdi = osdi_path(env)
-    alphal = {case: params["alphal"] for case in CASES}
+    alphal = {case: params["alphal"] for case in ALL_CODES}
     model = model_notches(params, gm, go, alphal, osdi, env)
-    alphal = {case: float(np.interp(model[case], kl_gain[:, 0], kl_gain[:, 1])) / params["cl"] - 1
-              for case in CASES}
+    outside = [case for case in ALL_CODES if not KL_SPAN[0] <= model[case][0] <= KL_SPAN[1]]
+    if outside:
+        raise SimError(f"model notch of {outside[0]} lies outside KL's gain sweep")
+    alphal = {case: float(np.interp(model[case][0], kl_gain[:, 0], kl_gain[:, 1])) / params["cl"] - 1
+              for case in ALL_CODES}
     model = model_notches(params, gm, go, alphal, osdi, env)
     errors = []
     cases = {}
     for rng, code in CASES:
         fn = spice[(rng, code)]
-        cases[(rng, code)] = (model[(rng, code)], fn)
-        errors.append(abs(model[(rng, code)] - fn) / fn * 100.0)
+        cases[(rng, code)] = (model[(rng, code)][0], fn)
+        errors.append(abs(model[(rng, code)][0] - fn) / fn * 100.0)
+
+    # ---- every code on the model, trimmed by the procedure
+    picks = code_sweeps(model)
+    write_codes(model, picks, run.temp, os.path.join(env["dir"], "model_codes.csv"))
 
     # ---- figures
     print(f"temp_c = {run.temp:g}")
@@ -327,6 +352,16 @@ def main():
         print(f"notch_err_{rn}_c{code}_pct = {100.0 * (fm - ft) / ft:.4f}")
         print(f"alphal_{rn}_c{code} = {alphal[(rng, code)]:.5f}")
     print(f"notch_err_pct = {max(errors):.4f}")
+    for rng, res in picks.items():
+        rn = int(TARGET[rng])
+        print(f"code_{rn} = {res['code']}")
+        print(f"notch_{rn}_hz = {res['notch_hz']:.5f}")
+        print(f"trim_signed_{rn}_pct = {res['err_pct']:.4f}")
+        print(f"trim_{rn}_err_pct = {abs(res['err_pct']):.4f}")
+        for key, code in (("low", 0), ("high", 31)):
+            print(f"cover_{rn}_{key}_pct = {100.0 * (model[(rng, code)][0] - TARGET[rng]) / TARGET[rng]:.3f}")
+        print(f"# model {rn} Hz range, notch at codes 0 to 31: "
+              + " ".join(f"{model[(rng, code)][0]:.3f}" for code in range(32)))
     for name in ("alpha1", "alpha2p", "alpha2n", "alpha3", "alphal"):
         print(f"{name} = {params[name]:.5f}")
     print(f"alpha1_err_pct = {abs(params['alpha1'] / 10 - 1) * 100:.4f}")
@@ -352,6 +387,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimError, SweepError, OSError) as e:
+    except (SimError, SweepError, TrimError, OSError) as e:
         print(f"model bench failed: {e}", file=sys.stderr)
         sys.exit(1)

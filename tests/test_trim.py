@@ -4,6 +4,7 @@ minima, code laws that fall or fold, non-finite figures. Inputs are in tests/cas
 tests/cases/make_cases.py."""
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -218,3 +219,46 @@ def test_non_finite_figure_is_refused_in_any_order(bad):
     finite = [f for f in forward.values() if f is not None]
     assert worst(finite, 50.0) == worst(reversed(finite), 50.0)
     assert abs(worst(finite, 50.0) - 100.0 * (62.0 * 89 / 74 / 50.0 - 1)) < 1e-6   # code 31, +49.1%
+
+
+def write_sweep(path, fn, f1, f2):
+    f, m = make_cases.sweep(fn, f1, f2)
+    with open(path, "w") as fh:
+        fh.write("freq_hz,mag\n")
+        fh.writelines(f"{a:.9g},{b:.9g}\n" for a, b in zip(f, m))
+    return str(path)
+
+
+def run_pick(*arguments):
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "trim", "pick.py"), *map(str, arguments)],
+                          capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_pick_command_picks_the_closest_code(tmp_path):
+    # notches 48.61, 49.38 and 50.15 Hz at codes 5, 6 and 7: 50 Hz is 0.15 Hz from code 7
+    fl = law(57.1)
+    sweeps = [f"{code}={write_sweep(tmp_path / f'c{code}.csv', fl(code), 0.6 * fl(code), 1.6 * fl(code))}"
+              for code in (7, 5, 6)]
+    status, out = run_pick(50.0, *sweeps)
+    assert status == 0, out
+    assert "code 7: picked, notch 50.15" in out
+
+
+def test_pick_command_drops_an_unbracketed_sweep_and_refuses_a_falling_law(tmp_path):
+    fl = law(57.1)
+    good = write_sweep(tmp_path / "good.csv", fl(6), 0.6 * fl(6), 1.6 * fl(6))
+    short = write_sweep(tmp_path / "short.csv", fl(7), 1.05 * fl(7), 1.6 * fl(7))
+    status, out = run_pick(50.0, f"6={good}", f"7={short}")
+    assert status == 0, out
+    assert "code 7: dropped" in out and "code 6: picked" in out
+
+    low = write_sweep(tmp_path / "low.csv", fl(2), 0.6 * fl(2), 1.6 * fl(2))
+    status, out = run_pick(50.0, f"6={good}", f"9={low}")
+    assert status == 1, out
+    assert "does not rise with code" in out
+
+
+def test_pick_command_refuses_a_bad_command_line(tmp_path):
+    assert run_pick(50.0)[0] == 2
+    assert run_pick(50.0, "40=x.csv")[0] == 2

@@ -593,8 +593,30 @@ model_ff, cmult_l extracted, the other blocks schematic).
 
 The model reads 0.08 to 0.24% high at every corner, against the 1.5% of the model_agreement row. The
 rest of the gap still grows with the notch frequency, so some frequency dependence of the other
-blocks is still missing. The bench takes 1.5 to 1.8 minutes of wall time and 2.1 to 2.6 CPU-minutes a
-corner, running the OTA deck beside the conveyor deck and the filter's six sweeps.
+blocks is still missing.
+
+### Code sweeps
+
+With its parameters filled, the model is swept at every code in both ranges at the corner's own
+temperature, each code with KL's in-place gain at its own notch, and the trim procedure picks the
+code from those sweeps: its bisection from code 16 and its pick over all 32 must agree, and the notch
+must rise with code over all 32, or the bench fails. The model_trim_50 and model_trim_60 rows hold
+the notch at the picked code within the 2% of the notch rows. The table is model_codes.csv in the
+bench's folder, and doc/trim_codes.csv (with doc/trim_codes.png) is made from a whole run's three
+corners by `make datasheet`. From `signoff sim ... model` at each corner on this tree (runs
+/work/runs/m_tt, m_ss and m_ff):
+
+| corner | code, 50 / 60 Hz | notch at that code (Hz) | code 0 and code 31 against the target |
+|---|---|---|---|
+| tt, 27 C | 16 / 16 | 49.987 / 59.892 | -21.5 and +20.1% / -21.6 and +19.8% |
+| ss, 0 C | 22 / 23 | 49.766 / 60.316 | -27.7 and +10.6% / -27.8 and +10.3% |
+| ff, 70 C | 7 / 8 | 50.053 / 60.170 | -10.0 and +34.1% / -11.0 and +33.0% |
+
+The OTA deck sets each code and range as parameters and resets before its operating point, as every
+filter deck does (DR15). Each of its 64 operating points runs gmin stepping, because the deck has no
+operating-point guesses of its own, and the filter's (spice/nodesets/), renamed onto the deck's
+units, did not spare it at tt. It is most of the bench's time: 2.3 to 3 minutes of the 3.1 to 4.2 minutes a
+corner takes under the load of three other runs.
 
 ## Crossings
 
