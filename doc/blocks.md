@@ -521,20 +521,23 @@ The tail units, the sink units and M6's units are each on the same nets, so each
 one device with m. The block has 8 MOS devices, Rz, Cc and Vlb.
 
 Stack at ss, 1.08 V, 0 C, from an operating point of the buffer alone in unity gain (schematic,
-merged netlist), inp at vcm -75 mV and +75 mV, for the first cut (14 tail and 14 sink units, M6 one
-16/8 device); not re-run for the present sizes, whose lower currents lower each vdsat. Each entry is
-vds (vdsat) in mV, PMOS as magnitudes.
+merged netlist, ib 9.1 nA PTAT, 5 pF load), inp at vcm -75 mV and +75 mV. Each entry is vds
+(vdsat) in mV, PMOS as magnitudes, with the device's current (a hand deck on the ss corner's model
+cards, /work/runs/bufstack/stack_ss.sp, run on this commit's spice/buffer.sp).
 
-| Device | Role | -75 mV | +75 mV |
-|---|---|---|---|
-| MB | bias diode | 182 (98) | 182 (98) |
-| MT | tail | 309 (98) | 439 (98) |
-| M1 | pair, outfb | 372 (98) | 238 (98) |
-| M2 | pair, inp | 367 (98) | 232 (98) |
-| M3 | mirror diode | 399 (101) | 403 (101) |
-| M4 | mirror output | 405 (101) | 408 (101) |
-| M6 | second stage | 615 (102) | 465 (102) |
-| M7 | sink | 465 (98) | 615 (98) |
+| Device | Role | -75 mV | +75 mV | current (nA) |
+|---|---|---|---|---|
+| MB | bias diode | 182 (98) | 182 (98) | 9.1 |
+| MT | tail, 4 units | 340 (98) | 471 (98) | 41.6 / 45.7 |
+| M1 | pair, outfb | 382 (98) | 248 (98) | 20.8 / 22.8 |
+| M2 | pair, inp | 379 (98) | 245 (98) | 20.8 / 22.8 |
+| M3 | mirror diode | 358 (95) | 361 (95) | 20.8 / 22.8 |
+| M4 | mirror output | 361 (95) | 364 (95) | 20.8 / 22.8 |
+| M6 | second stage, 4 units | 615 (95) | 465 (95) | 91.0 / 99.6 |
+| M7 | sink, 8 units | 465 (98) | 615 (98) | 91.0 / 99.6 |
+
+Every device has at least 148 mV above its vdsat, the pair at the high input. The offset of the
+schematic in unity gain is -0.06 and -0.08 mV at the two inputs.
 
 ## model
 
