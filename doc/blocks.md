@@ -90,6 +90,44 @@ to speak of. At ss zneg moves up to third place, and at ff U3 moves up to fourth
 bench at tt, ss and ff, this tree). Note that a PSP device's own total in the output-referred plot
 is not its noise (doc/failures.md 60), so the bench never reads it.
 
+### The 27 C trim inside the decks
+
+The ac, thd and power decks share no results with the trim bench, so each one trims again at 27 C
+(benches/trim27.ngs) and prints the code it picked, which must equal the trim bench's. The rule is
+the trim procedure's. Each sweep is linear, and the notch is the vertex of the least-squares
+parabola through |H|^2 at the five points around the sampled minimum. How far that vertex moves when
+the window grows to seven points is the fit's own error bound, and a sweep whose bound exceeds
+0.025% of its notch is refused as too coarse. A sweep is also refused when it has fewer than 21
+points or did not run whole, when |H| is not finite, when its minimum lies within three points of an
+edge, and when another dip is as deep as the notch within the two fits' errors (twin minima).
+
+The search is short, because every sweep costs an operating point of the whole filter. The first
+code is swept wide (451 points over 0.6 to 1.5 times the target), then the code that the law
+predicts from it (notch proportional to 58 + code), then single steps towards the target. Codes
+after the first get a narrow sweep (121 points over +/-3% around the law's estimate), and a narrow
+sweep that is refused is swept again wide before its code is dropped. A dropped code stays dropped.
+Every code measured is kept in a table by code, and after each sweep the notch must rise strictly
+with code over all of them, or the code law is refused and the deck prints no code. The trim ends
+when no code is left to sweep between the closest codes below and above the target. The code picked
+is the one closest to the target among every code measured, ties to the lower, so the order of the
+sweeps cannot change it.
+
+At tt the search takes two sweeps a range, and the grids keep a wide margin to the bound (`signoff
+sim signoff/wallhum-notch.toml ac --corner tt --samples 0`, run /work/runs/hA/new_ac, cmult_l
+extracted; the thd and power decks read the same).
+
+| sweep (tt, 1.2 V, 27 C) | points | step | bound |
+|---|---|---|---|
+| code 16, 50 Hz range, wide | 451 | 0.2% of the target | 0.0071% |
+| code 17, 50 Hz range, narrow | 121 | 0.05% | 0.00045% |
+| code 16, 60 Hz range, wide | 451 | 0.2% of the target | 0.0071% |
+| code 17, 60 Hz range, narrow | 121 | 0.05% | 0.00045% |
+
+The bound grows as the square of the step over the notch, so the wide grid is coarsest for a notch
+at 0.6 times the target: 0.0183% on the ideal ladder (tests/test_deck_steps.py). The wide grid at
+half its points would read 0.028% and be refused. The ac bench's own notch sweep (benches/acmeas.ngs,
+301 points over +/-3%) reads 0.00007% there.
+
 ## ccii
 
 The conveyor is a CCII+ with ten Z+ units. A folded-cascode first stage (NMOS pair XM1/XM2, PMOS fold
