@@ -113,7 +113,7 @@ is the one closest to the target among every code measured, ties to the lower, s
 sweeps cannot change it.
 
 At tt the search takes two sweeps a range, and the grids keep a wide margin to the bound (`signoff
-sim signoff/wallhum-notch.toml ac --corner tt --samples 0`, run /work/runs/hA/new_ac, cmult_l
+sim signoff/wallhum-notch.toml ac --corner tt --samples 0`, run /work/runs/hA/hA_ac, cmult_l
 extracted; the thd and power decks read the same).
 
 | sweep (tt, 1.2 V, 27 C) | points | step | bound |
