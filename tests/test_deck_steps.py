@@ -226,7 +226,7 @@ def test_deck_bound_tracks_the_true_error(fits, case):
     fn = figure(found, f"fit_{case}_hz")
     error = abs(fn - ACCEPTED[case]())
     bound = figure(found, f"fit_{case}_bound_hz")
-    # narrow 0.00034% (bound 0.00045%), wide at 0.62 of the target 0.0153% (0.0183%)
+    # errors from 0.00006% (bound 0.00007%, the ac bench's grid) to 0.0160% (0.0183%, wide at 0.62 of the target)
     assert 0.6 < bound / error < 1.6
 
 
