@@ -172,7 +172,8 @@ def test_exact_tie_goes_to_the_lower_code_in_either_order(picks, order):
 def test_falling_pair_is_refused_in_either_order(picks, order):
     found, text = picks
     assert f"code_order{order}" not in found
-    assert f"trim27_order{order}: notch does not rise with code: code 10 gives 50.2 hz and code 12 49.9 hz" in text
+    words = "notch does not rise with code: code 10 gives 50.2 hz and code 12 49.9 hz"
+    assert f"trim27_order{order}: {words}" in text
 
 
 # the decks' notch fit on the ideal ladder
@@ -200,15 +201,14 @@ def deck_message(text, case):
 
 # true notch of each accepted case: the lossless ladder's is fn exactly, the Q = 150 one's 0.0038% above
 GL_Q150 = make_cases.GL_Q150
-ACCEPTED = {
-    "narrow": lambda: 50.0,
-    "narrow_q150": lambda: make_cases.true_notch(50.0, gain=lambda f: make_cases.gmc_response(f, 50.0, GL_Q150)),
-    "acmeas_q150": lambda: make_cases.true_notch(50.0, gain=lambda f: make_cases.gmc_response(f, 50.0, GL_Q150)),
-    "wide_low": lambda: 30.93,
-    "wide_high": lambda: 74.07,
-    "wide_q150": lambda: make_cases.true_notch(50.0, gain=lambda f: make_cases.gmc_response(f, 50.0, GL_Q150)),
-    "edge_3": lambda: 50.0,
-}
+
+
+def lossy_50():
+    return make_cases.true_notch(50.0, gain=lambda f: make_cases.gmc_response(f, 50.0, GL_Q150))
+
+
+ACCEPTED = {"narrow": lambda: 50.0, "narrow_q150": lossy_50, "acmeas_q150": lossy_50,
+            "wide_low": lambda: 30.93, "wide_high": lambda: 74.07, "wide_q150": lossy_50, "edge_3": lambda: 50.0}
 
 
 @pytest.mark.parametrize("case", sorted(ACCEPTED))
@@ -226,7 +226,8 @@ def test_deck_bound_tracks_the_true_error(fits, case):
     fn = figure(found, f"fit_{case}_hz")
     error = abs(fn - ACCEPTED[case]())
     bound = figure(found, f"fit_{case}_bound_hz")
-    # errors from 0.00006% (bound 0.00007%, the ac bench's grid) to 0.0160% (0.0183%, wide at 0.62 of the target)
+    # errors from 0.00006% (bound 0.00007%, the ac bench's grid) to 0.0160% (0.0183%, the wide grid
+    # at 0.62 of the target)
     assert 0.6 < bound / error < 1.6
 
 
