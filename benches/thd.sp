@@ -88,8 +88,8 @@ if $opvalid = 1
         source benches/thdmeas.ngs
 
         * THD against input level, up to the first level past 1% (-40 dB), for the datasheet
-        set tprev = "$&thdout"
-        set lprev = 100
+        set thdprev = "$&thdout"
+        set levelprev = 100
         set found = 0
         foreach level 200 300 400 450 500 550 600
           if $found = 0
@@ -104,12 +104,12 @@ if $opvalid = 1
             set name = "thd_{$rn}_{$level}mv_db"
             source benches/thdmeas.ngs
             if thdout > -40
-              let tmp = $lprev*exp(ln($level/$lprev)*(-40 - ($tprev))/(thdout - ($tprev)))
+              let tmp = $levelprev*exp(ln($level/$levelprev)*(-40 - ($thdprev))/(thdout - ($thdprev)))
               echo "thd_1pct_{$rn}_mvpp = $&tmp"
               set found = 1
             end
-            set tprev = "$&thdout"
-            set lprev = $level
+            set thdprev = "$&thdout"
+            set levelprev = $level
           end
         end
         if $found = 0

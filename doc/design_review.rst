@@ -174,8 +174,8 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
      - the trim procedure passes coarse grids, twin minima and odd code laws in silence
      - medium
      - refusals in trim/procedure.py: the notch fit's own bound (the vertex's move from five to seven points, at most 0.025%), twin minima within the fits' error, a notch that does not rise with code, non-finite figures
-     - tests/test_trim.py (1 Hz linear and 100 a decade refused with bounds of 0.69 and 0.82% against true errors of 0.70 and 0.88%; the bench's 1,000 a decade passes)
-     - open: the in-deck trims (benches/notchfit.ngs, trimpick.ngs) do not follow the new rules yet
+     - tests/test_trim.py (1 Hz linear and 100 a decade refused with bounds of 0.69 and 0.82% against true errors of 0.70 and 0.88%; the bench's 1,000 a decade passes); tests/test_deck_steps.py (the decks' grids, a coarse grid, twins, folded and short code laws, the pick in every order)
+     - closed: the in-deck trims of ac, thd and power follow the same rule (benches/notchfit.ngs, parabola.ngs, trimpick.ngs), with cases against trim/procedure.py in tests/test_deck_steps.py; at tt each picks the trim bench's code in both ranges with every figure unchanged (signoff sim, drawn core extracted)
    * - DR24
      - CI and the main job depend on the machine's Python; a pipe hides the exit status
      - medium

@@ -294,3 +294,20 @@ from the schematic unless said otherwise.
     capacitance of DR12 (116 fF on x2 with the wires) was tried and does not move the notch at all,
     because its current is proportional to v(n3), which is nulled there, and the OTA output
     conductance (30 to 83 pS) moves it by under 0.001%.
+63. **The OTA deck's 64 operating points each ran gmin stepping** once the codes were set as
+    parameters with a reset (DR15), and the deck took 140 s at tt under load, against 91 s with the
+    trim pins altered between operating points. The filter's guesses (spice/nodesets/, code 16),
+    renamed onto the deck's bias block and its eleven units, were tried at tt and did not spare one
+    of them, so they were taken out again. Not mended: the deck stays as it is, about a minute a
+    corner more than before.
+
+## Deck steps
+
+64. **The THD bench printed an empty 1% level** (first run of the level sweep, tt). The level before
+    the crossing was kept with `let`, and a vector made by `let` belongs to the plot that was current
+    then: the next transient made a new plot and the vector was gone from the expression. Fix: the
+    previous level and THD are kept as `set` variables, which belong to no plot.
+65. **The in-deck twin check looked at one candidate dip only** (first cut of the new
+    benches/notchfit.ngs, on the ideal ladder). Its loop was `repeat $fitcount`, and ngspice takes a
+    `repeat` count when it reads the script, before the variable exists, so it printed "no such
+    variable" and ran once. Fix: a `while` on a vector that counts down.
