@@ -247,9 +247,11 @@ def test_pick_command_picks_the_closest_code(tmp_path):
 
 def test_pick_command_drops_an_unbracketed_sweep_and_refuses_a_falling_law(tmp_path):
     fl = law(57.1)
+    # codes 6 and 8 (49.38 and 50.92 Hz) bracket 50 Hz; code 7's sweep starts above its notch
     good = write_sweep(tmp_path / "good.csv", fl(6), 0.6 * fl(6), 1.6 * fl(6))
     short = write_sweep(tmp_path / "short.csv", fl(7), 1.05 * fl(7), 1.6 * fl(7))
-    status, out = run_pick(50.0, f"6={good}", f"7={short}")
+    high = write_sweep(tmp_path / "high.csv", fl(8), 0.6 * fl(8), 1.6 * fl(8))
+    status, out = run_pick(50.0, f"6={good}", f"7={short}", f"8={high}")
     assert status == 0, out
     assert "code 7: dropped" in out and "code 6: picked" in out
 
@@ -262,3 +264,12 @@ def test_pick_command_drops_an_unbracketed_sweep_and_refuses_a_falling_law(tmp_p
 def test_pick_command_refuses_a_bad_command_line(tmp_path):
     assert run_pick(50.0)[0] == 2
     assert run_pick(50.0, "40=x.csv")[0] == 2
+
+
+def test_pick_command_asks_for_the_codes_the_law_predicts(tmp_path):
+    # one sweep at code 6, notch 49.38 Hz: the law puts 50 Hz at code round(64 * 50 / 49.38 - 58) = 7
+    fl = law(57.1)
+    only = write_sweep(tmp_path / "c6.csv", fl(6), 0.6 * fl(6), 1.6 * fl(6))
+    status, out = run_pick(50.0, f"6={only}")
+    assert status == 1, out
+    assert "the law puts it at code 7, so sweep 7, 8" in out

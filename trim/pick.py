@@ -3,8 +3,11 @@
 
 Usage: pick.py TARGET_HZ CODE=SWEEP [CODE=SWEEP ...]. Each SWEEP is a `freq_hz,mag` file (|H| against
 f, '#' lines are comments) taken at the trim code CODE in the range whose target is TARGET_HZ. Prints
-each code's notch, or why its sweep was dropped, then the code picked. Exits 1 when no code can be
-picked (every sweep refused, or a notch that does not rise with code), 2 on a bad command line.
+each code's notch, or why its sweep was dropped, then the code picked. The pick needs codes either
+side of the target (or code 0 above it, or code 31 below it); otherwise the codes to sweep next are
+printed from the bias law, notch proportional to 58 + code. Exits 1 when no code can be picked yet
+(every sweep refused, the target not bracketed, or a notch that does not rise with code), 2 on a bad
+command line.
 """
 import os
 import sys
@@ -12,6 +15,16 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from trim.procedure import CODES, SweepError, TrimError, check_law, fit_notch, load_sweep, pick_code  # noqa: E402
+
+LAW_OFFSET = 58   # OTA current I_lsb (58 + code)
+
+
+def predict(candidates, target):
+    """The code the bias law gives from the measured code closest to the target."""
+    code, notch = min(((c, f) for c, f in candidates.items() if f is not None),
+                      key=lambda cf: abs(cf[1] - target))
+    guess = round((LAW_OFFSET + code) * target / notch - LAW_OFFSET)
+    return max(min(CODES), min(max(CODES), guess))
 
 
 def parse(arguments):
@@ -52,6 +65,15 @@ def main(arguments):
         code, notch, error = pick_code(candidates, target)
     except TrimError as err:
         print(f"no code: {err}")
+        return 1
+    measured = {c: f for c, f in candidates.items() if f is not None}
+    below = any(f <= target for f in measured.values()) or measured.get(max(CODES), target + 1) <= target
+    above = any(f >= target for f in measured.values()) or measured.get(min(CODES), target - 1) >= target
+    if not (below and above):
+        guess = predict(candidates, target)
+        near = ", ".join(str(c) for c in (guess - 1, guess, guess + 1) if c in CODES and c not in measured)
+        print(f"no code yet: the codes measured do not bracket {target:g} Hz; the law puts it at code"
+              f" {guess}, so sweep {near or 'its neighbours'}")
         return 1
     print(f"code {code}: picked, notch {notch:.4f} Hz, {error:+.3f}% from {target:g} Hz")
     return 0
