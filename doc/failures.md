@@ -311,3 +311,25 @@ from the schematic unless said otherwise.
     benches/notchfit.ngs, on the ideal ladder). Its loop was `repeat $fitcount`, and ngspice takes a
     `repeat` count when it reads the script, before the variable exists, so it printed "no such
     variable" and ran once. Fix: a `while` on a vector that counts down.
+
+## Flicker noise attempt
+
+66. **The output noise rows stay missed after the flicker attempt** (DR27; recorded attempt, tt).
+    In each conveyor the x-side pair carries the flicker: the follower loop makes the x-side sink
+    carry the source's current and the ten Z sinks copy it, so the pair's noise reaches z ten times
+    in amplitude against sqrt(10) for the ten independent Z units. The gp source units of K1 to K3
+    and zneg's copies went to 4u x 20u (the same W/L and current at 4x the area), which took
+    noise_out_50 from 139.6 to 130.6 uV and noise_out_60 from 125.7 to 118.6 uV at tt, with every
+    row it touches still met at tt (conveyor, ac, loop, stability, thd, power, startup). Kept. The
+    rows cannot be met this way: with every flicker source but KL's removed they would read 105.0
+    and 94.3 uV, and KL is now 44% of the power. The drawn core is not redrawn for flicker (DR27).
+67. **The vcm diodes at 4x area gave no start-up figure** (same attempt). Together with the gp
+    change, the power-up in range 0, code 0 stopped at the first step after the 2 ms resume with a
+    step too small at the reference node, the trap of entry 59; each change alone powers up within
+    0.003 ms of the baseline. Not kept (it was worth 1.2 uV).
+68. **zneg's mirror at 2.25x area doubled the Z- phase error**, from 0.070 to 0.154 deg at 75 Hz
+    (tt, against 0.25). The larger gates load pd, which sets the mirror pole, and at a fixed W/L and
+    current the flicker power and the pole frequency trade one for one. Not kept.
+69. **The gn sinks at 1.96x area cost K1 to K3 3.5 dB of gain margin** (tt). More gate capacitance
+    on gn, and the sinks' lower vgs took about 4.7 nA from each conveyor's gn diode, which moved the
+    gn pole. Not kept.
