@@ -15,10 +15,10 @@ XMNK nk nrc vss vss sg13_lv_nmos w=0.4u l=80u m=5   $ 10 nA
 XMNKC pkc iref nk vss sg13_lv_nmos w=0.15u l=30u m=5
 
 * ---- DAC reference MPD with its stacked cascode diode
-* 73 units, not 74: the trimmed path loses 1.4% at tt (NMOS pair vds, PMOS gate leakage), so
-* I_lsb = 10 nA/73 brings code 16 back to 10.0 nA.
-XMPD pd pd vdd vdd sg13_lv_pmos w=0.5u l=20u m=73   $ DAC unit, 137 pA: 2.2% sigma a unit, 0.1% on the 31/16 ratio
-XMPDC pdc pdc pd pd sg13_lv_pmos w=0.15u l=0.5u m=73   $ one cascode unit a DAC unit (20x W/L); gate line of the leg cascodes
+* 76 units, not 74: the trimmed path gains 2.7% at tt (the MNO copy units against MNM, less the
+* NMOS pair vds and PMOS gate leakage), so I_lsb = 10 nA/76 brings code 16 back to 10.0 nA.
+XMPD pd pd vdd vdd sg13_lv_pmos w=0.5u l=20u m=76   $ DAC unit, 132 pA: 2.2% sigma a unit, 0.1% on the 31/16 ratio
+XMPDC pdc pdc pd pd sg13_lv_pmos w=0.15u l=0.5u m=76   $ one cascode unit a DAC unit (20x W/L); gate line of the leg cascodes
 
 * ---- DAC legs of identical units on pd, each with its own cascode (own n-well)
 * The switched legs reach nsum through an NMOS in the drain, on at t = vdd. An off leg floats up to
@@ -52,14 +52,21 @@ XMD4 d4 pd vdd vdd sg13_lv_pmos w=0.5u l=20u m=16   $ 16 units
 XMD4C s4 pdc d4 d4 sg13_lv_pmos w=0.15u l=0.5u m=16
 XSW4 nsum t4 s4 vss sg13_lv_nmos w=0.25u l=0.13u
 
-* ---- I_dac into MNM, copied by MNO 5:5 into the OTA master, and 6:5 at rng = 1
-* The range ratio rests on 6 against 5 identical sub-units at one vds, so the sixth stays its own
+* ---- I_dac into MNM, copied by MNO into the OTA master, and by one more copy unit at rng = 1
+* The copy units are shorter than the diode's. A 0.15/44 unit sits about 5 mV higher in threshold
+* than a 0.15/75 one, so in weak inversion its share grows with Ut: -1.7% at 0 C and +1.8% at 70 C
+* against PTAT at tt, which cancels most of the OTA's gm/ID fall (its n rises). Only L differs,
+* because this kit's width dependence of the threshold changes sign between process corners.
+* MNMC has one unit more than MNM, so no sits about 15 mV under nm. At ff, 70 C, where the NMOS
+* mirrors run at vgs ~3 Ut, this takes back what the copies of this block and of every OTA gain
+* there from their higher vds. At tt and ss it costs under 0.3%.
+* The range ratio rests on 6 against 5 identical copy units at one vds, so the sixth stays its own
 * leg behind the range switch.
-XMNM nm nm vss vss sg13_lv_nmos w=0.15u l=75u m=5   $ 1.6 to 2.4 nA a sub-unit; 2.7x denser than MR for vds at ff
-XMNMC nsum nsum nm vss sg13_lv_nmos w=0.15u l=30u m=5   $ cascode diode: nsum = vgs + vgs_c
-XMNO no nm vss vss sg13_lv_nmos w=0.15u l=75u m=5   $ 5 sub-units
+XMNM nm nm vss vss sg13_lv_nmos w=0.15u l=75u m=7   $ 1.4 nA a unit at code 16
+XMNMC nsum nsum nm vss sg13_lv_nmos w=0.15u l=30u m=8   $ cascode diode, 8 units: less dense than MNOC
+XMNO no nm vss vss sg13_lv_nmos w=0.15u l=44u m=5   $ 5 copy units of 2 nA: 1.04 x MNM at tt
 XMNOC pmc nsum no vss sg13_lv_nmos w=0.15u l=30u m=5
-XMNO6 no6 nm vss vss sg13_lv_nmos w=0.15u l=75u m=1   $ range sub-unit
+XMNO6 no6 nm vss vss sg13_lv_nmos w=0.15u l=44u m=1   $ range unit
 XMNO6C qr nsum no6 vss sg13_lv_nmos w=0.15u l=30u m=1
 XSWR pmc rng qr vss sg13_lv_nmos w=0.5u l=0.13u   $ on: vgs >= 0.32 V at ff; off: vgs = -v(pmc) <= -0.45 V
 XPUR qr rng vdd vdd sg13_lv_pmos w=0.15u l=10u   $ feeds sub-unit 6 at rng = 0; off at rng = 1 (~3 pA at ff)

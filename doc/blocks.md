@@ -384,27 +384,30 @@ current mirrors only. There is no amplifier loop in it, so it needs no loop prob
 | vdd, vss | supply | |
 
 The OTA current follows I = I_lsb (58 + code), times 6/5 at rng = 1. It is 10.0 nA at code 16,
-rng 0 and 27 C, and it is PTAT like the reference.
+rng 0 and 27 C. It rises a little faster than the PTAT reference, so that the trimmed notch holds
+over temperature (see Temperature below). The conveyor and buffer lines stay PTAT.
 
 ### Topology
 
 The reference current flows into MR, 50 NMOS sub-units of 2 nA. MND (5 sub-units, 10 nA) feeds the
-DAC reference MPD, 73 PMOS units. The DAC legs copy MPD with 58 fixed units and switched legs of 1, 2,
+DAC reference MPD, 76 PMOS units. The DAC legs copy MPD with 58 fixed units and switched legs of 1, 2,
 4, 8 and 16 units, and each switched leg reaches the sum node nsum through an NMOS switch gated by t0
-to t4. The DAC current goes into MNM (5 sub-units), and MNO copies it 5:5 into the OTA master MPM (6
-PMOS units), with a sixth MNO sub-unit switched in at rng = 1. Each of the eleven outputs is a copy of
+to t4. The DAC current goes into MNM (7 units of 0.15/75), and MNO (5 shorter units of 0.15/44) copies
+it into the OTA master MPM (6 PMOS units) at a ratio of 1.04 at tt, with a sixth MNO unit switched
+in at rng = 1. Each of the eleven outputs is a copy of
 6 units. MNK (5 sub-units) feeds the untrimmed master MPK, which is copied 1:1 into ibk1 to ibk4 and
 ibb. vcm comes from four identical PMOS diodes in series, each in its own n-well with its bulk on its
 source, so each drops exactly vdd/4 and no start-up circuit is needed.
 
 Every mirror is a stacked cascode (diode and cascode diode at equal density), so mirror and copy sit
-at the same vds, and every output is cascoded. The PMOS cascodes sit in their own n-wells with bulk on
+at the same vds, and every output is cascoded. MNM and MNO are the one exception: MNMC has 8 units
+against MNM's 7, so no sits about 15 mV under nm (see Temperature). The PMOS cascodes sit in their own n-wells with bulk on
 source. This gives 64 mV less vsg at ss and keeps their gate-drain leakage inside the device.
 
 The code ratios rest only on counts of identical PMOS DAC units: code 0 gives 58/74 = 0.784 and code
-31 gives 89/74 = 1.203. The range ratio rests on 6 against 5 identical MNO sub-units at one vds. MPD
-has 73 units rather than 74 because the trimmed path loses 1.4% at tt (NMOS pair vds, PMOS gate
-leakage), and I_lsb = 10 nA/73 restores 10.0 nA at code 16.
+31 gives 89/74 = 1.203. The range ratio rests on 6 against 5 identical MNO units at one vds. MPD
+has 76 units rather than 74 because the trimmed path gains 2.7% at tt (MNO against MNM, less the
+NMOS pair vds and the PMOS gate leakage), and I_lsb = 10 nA/76 restores 10.0 nA at code 16.
 
 The switches are short, because gate leakage is about 0.1 nA/um2 at 1 V, ff and 70 C. Every switch
 that is off sits at vgs <= -0.2 V, because a low-Vt NMOS leaks nanoamperes at vgs = 0 when hot. The
@@ -418,9 +421,10 @@ Sizes come from sizing/bias.py.
 | Unit | W / L (um) | Current | Reason |
 |---|---|---|---|
 | NMOS sub-unit (MR, MND, MNK) | 0.4 / 80 | 2 nA | vgs 0.17 V at tt |
-| NMOS sub-unit (MNM, MNO) | 0.15 / 75 | 1.6 to 2.4 nA | 2.7x denser, for vds at ff |
-| NMOS cascode unit | 0.15 / 30 | one a sub-unit | same density as the sub-unit |
-| PMOS DAC unit | 0.5 / 20 | 137 pA | 2.2% sigma a unit, 0.1% on the code 31/16 ratio |
+| NMOS diode unit (MNM) | 0.15 / 75 | 1.1 to 1.7 nA | dense, for vds at ff |
+| NMOS copy unit (MNO) | 0.15 / 44 | 1.6 to 2.4 nA | shorter than MNM's unit: the copy ratio rises with temperature |
+| NMOS cascode unit | 0.15 / 30 | one a sub-unit | same density as the sub-unit; MNMC has one unit more than MNM |
+| PMOS DAC unit | 0.5 / 20 | 132 pA | 2.2% sigma a unit, 0.1% on the code 31/16 ratio |
 | PMOS DAC cascode unit | 0.15 / 0.5 | one a DAC unit | 20x the unit's W/L |
 | PMOS OTA unit | 8 / 10 | 1.67 nA | six an output (480 um2) give 0.31% sigma against 0.5% asked |
 | line unit (MPK, ibk, ibb) | 6 / 3 | 10 nA | cascode 1.5 / 0.5 in its own n-well |
@@ -439,7 +443,48 @@ scatter of the unmerged deck's code steps (1.02% to 1.83% at ff, against 1.07% t
 
 At 27 C, code 16 and rng 0 the block draws 305 nA, the 100 nA reference included (iref 100, MND 10,
 DAC 10, MNO 10 plus 2 in the pull-up, MNK 10, OTA outputs 11 x 10, lines 5 x 10, vcm 4). At code 31
-and rng 1 it draws 359 nA, and 448 nA at ff and 70 C.
+and rng 1 it draws 360 nA, and 448 nA at ff and 70 C.
+
+### Temperature
+
+The trim is made at 27 C and held from 0 to 70 C, so the notch moves with the OTA's gm over
+temperature. On an exact PTAT ib one OTA unit's gm moves by +1.3% at 0 C and by -2.8% at 70 C at tt
+(-2.6% at ss). Its subthreshold slope factor n rises with temperature, and gm/ID goes as 1/(n Ut).
+The capacitors (3.6 ppm/K) and the conveyors' gains (under 0.1% from 27 to 70 C) add little. With a
+PTAT OTA current the notch therefore drifted by +1.2% at 0 C and -2.5% at 70 C at tt and ss.
+
+The block cancels most of this in the MNM to MNO copy. In weak inversion the copy ratio goes as
+exp(-dVT/(n Ut)). A 0.15/44 unit sits about 5 mV higher in threshold than a 0.15/75 unit (more at
+ss, less at ff), so its share grows as Ut grows. The OTA current then moves by -1.7% at 0 C and
++1.8% at 70 C against PTAT at tt. We keep the width at the minimum and change only the length,
+because the threshold's width dependence in this kit changes sign between the process corners.
+
+The ff corner behaves differently at 70 C. There the NMOS mirrors of this block and of every OTA run
+at vgs of about 3 to 4 Ut, and a copy at a higher vds than its diode carries more current. With the
+earlier equal-density stacks this block's OTA current came out 2.6% over PTAT at ff, 70 C (0.2% at
+tt), and the OTA's own gm fell only 0.5% there, so the notch rose at both ends at ff (+0.9% at 0 C,
++2.8% at 70 C). MNMC therefore has one unit more than MNM, so no sits about 15 mV under nm and MNO
+gives back most of that gain. At tt and ss, where the mirrors sit at 5 Ut or more, this costs under
+0.3%.
+
+`python3 sizing/bias.py --temperature` prints the OTA current against PTAT, the OTA's own gm drift
+and their product at each process. The notch drift with the 27 C code held, from the trim bench
+(drawn core extracted), is given below beside the drift with the earlier PTAT OTA current (CI run of
+commit 454696b).
+
+| Process | 0 C, 50 / 60 Hz | 70 C, 50 / 60 Hz | PTAT OTA current, 0 C | PTAT OTA current, 70 C |
+|---|---|---|---|---|
+| tt, 1.2 V | -0.38 / -0.34% | -1.05 / -1.05% | +1.21 / +1.22% | -2.54 / -2.58% |
+| ss, 1.08 V | -0.90 / -0.86% | +0.34 / +0.43% | +1.24 / +1.24% | -2.41 / -2.33% |
+| ff, 1.32 V | +1.17 / +1.23% | +1.39 / +0.48% | +0.90 / +0.94% | +2.77 / +1.80% |
+
+The design target of 1.1% is met at tt and ss. At ff the notch is still high at both ends. No
+monotonic change of the OTA current with temperature can cancel that. At 70 C, 0.7 to 0.9% of it in
+the 50 Hz range is not in the OTA's gm at all.
+
+The same threshold step moves the OTA current at 27 C with process, to -4.7% at ss and +2.4% at ff
+against tt (+0.8% and -1.1% before), so the trim codes move too. At ss, 1.08 V, code 31 now reaches
++4.5% over the target (+9.1% before), and at ff, 1.32 V, code 0 reaches -11.4% (-13.5% before).
 
 ### Stack
 
@@ -467,8 +512,8 @@ at ss (signoff sim, schematic). Every device in a current path has vds >= vdsat 
 ### Monotonicity
 
 The bench prints min_step_pct, the least step between neighbouring codes in either range as a
-percentage of the code 16, rng 0 current. One LSB is about 1.35%. The least step is 1.33% at tt,
-1.32% at ss and 1.07% at ff. At ff the steps into codes 8, 16 and 24 are about 0.2 LSB short, and
+percentage of the code 16, rng 0 current. One LSB is about 1.35%. The least step is 1.38% at tt.
+It was 1.32% at ss and 1.07% at ff before the MNO copy units were shortened. At ff the steps into codes 8, 16 and 24 are about 0.2 LSB short, and
 the row's 0.5% leaves room for that. The planted fault tests/faults/bias_bits_swapped.patch swaps t2
 and t3 and must fail this row.
 
