@@ -333,3 +333,14 @@ from the schematic unless said otherwise.
 69. **The gn sinks at 1.96x area cost K1 to K3 3.5 dB of gain margin** (tt). More gate capacitance
     on gn, and the sinks' lower vgs took about 4.7 nA from each conveyor's gn diode, which moved the
     gn pole. Not kept.
+
+## Offsets (fourth attempt)
+
+70. **The offsets row is still missed with the conveyors' sinks at twice the area** (tt, 50
+    samples, signoff sim). With the gp source units at 4x area (entry 66) the worst node read
+    19.6 mV in 1 of 50 samples (sample 30, n1 -19.6 mV and n3 -18.0 mV), against 21.2 mV in 2 of
+    50 before. The gn sink units of K1 to K3 and zneg's copies at 1.4u x 28u (1.96x the area, the
+    same W/L) took it to 17.8 mV, still in sample 30, against 15 mV. The Z currents' offset falls
+    only as the square root of the area, and the same sinks cost K1 to K3 3.5 dB of gain margin
+    (entry 69). Not kept: the row stays listed. Sample 30 moves n1 and n3 together, so the next step
+    is to split its ladder offset into the OTAs' and the conveyors' parts before sizing again.
