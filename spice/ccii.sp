@@ -1,4 +1,5 @@
 * ccii: CCII+ with ten Z+ units (wallhum-notch)
+* The gp unit is set by wp and lp. KL's drawn core keeps 2u x 10u, and K1 to K3 take 4u x 20u for flicker.
 .subckt ccii y x xfb z gn gp cn1 cn2 cp nb ib vdd vss lt=10u wp=2u lp=10u
 * ---- bias: ib into a stacked diode; every leg a cascoded copy of the nb unit (5 nA)
 XMB0c ib ib nb vss sg13_lv_nmos w=2u l=10u  ; cascode diode: ib = 2 vgs gives the bias mirrors a cascode gate
@@ -15,7 +16,7 @@ XML_cp b_cp nb vss vss sg13_lv_nmos w=1u l=25u  ; ~2 nA into the cp composite
 XPB1 vbp vbp vdd vdd sg13_lv_pmos w=2u l=10u  ; fold bias diode, the PMOS unit at 5 nA
 XPB5 cn1 vbp vdd vdd sg13_lv_pmos w=2u l=25u  ; ~2 nA into the cn1 composite
 XPB6 cn2 vbp vdd vdd sg13_lv_pmos w=2u l=25u  ; ~2 nA into the cn2 composite
-XPG gp gp vdd vdd sg13_lv_pmos w={wp} l={lp} m=5  ; gp bank: 5 output units as diode at 5 nA, so each unit carries 1 nA; unit wp x lp, 4u x 20u in K1 to K3 for flicker, 2u x 10u in the drawn core
+XPG gp gp vdd vdd sg13_lv_pmos w={wp} l={lp} m=5  ; gp bank: 5 output units as diode at 5 nA, so each unit carries 1 nA
 XPS bp cp vdd vdd sg13_lv_pmos w=0.15u l=67u  ; composite bottom in triode: S_d/S_s = 450 puts bp 6.1 UT below vdd (vdss + 50 mV at 0 C)
 XPD cp cp bp vdd sg13_lv_pmos w=2u l=2u  ; composite top, 2 nA/sq like every PMOS cascode
 XND cn1 cn1 na vss sg13_lv_nmos w=4u l=1u m=2  ; composite top: replica of the first NMOS cascode
