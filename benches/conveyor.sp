@@ -33,13 +33,13 @@ vya ya vcm 0
 iax 0 xa dc 0 ac 0
 vza za vcm 0
 vzna zna vcm 0
-XA ya xa xa za gna gpa cn1a cn2a cpa nba iba vda 0 ccii lt=15u wp=4u lp=20u
+XA ya xa xa za gna gpa cn1a cn2a cpa nba iba vda 0 ccii lt=15u
 XZA gna gpa zna vdza 0 cn1a cn2a cpa nba zneg
 
 * ---- B: K1, C1' = 4 x 6.72 pF from n (top) to x (bottom), z on n; n driven (loss) or held (loop)
 vnb nb vcm 0
 vlbb xb xbfb 0
-XB vcm xb xbfb nb gnb gpb cn1b cn2b cpb nbb ibb vdb 0 ccii lt=15u wp=4u lp=20u
+XB vcm xb xbfb nb gnb gpb cn1b cn2b cpb nbb ibb vdb 0 ccii lt=15u
 XC1B1 nb xb cap_cmim w=66.93u l=66.93u
 XC1B2 nb xb cap_cmim w=66.93u l=66.93u
 XC1B3 nb xb cap_cmim w=66.93u l=66.93u
@@ -56,7 +56,7 @@ vn1c n1c vcm 0
 vzc zc vcm 0
 vznc znc vcm 0
 vlbc xc xcfb 0
-XC yc xc xcfb zc gnc gpc cn1c cn2c cpc nbc ibc vdc 0 ccii lt=15u wp=4u lp=20u
+XC yc xc xcfb zc gnc gpc cn1c cn2c cpc nbc ibc vdc 0 ccii lt=15u
 XZC gnc gpc znc vdzc 0 cn1c cn2c cpc nbc zneg
 XC2C1 xc n1c cap_cmim w=65.27u l=65.27u
 XC2C2 xc n1c cap_cmim w=65.27u l=65.27u
@@ -66,14 +66,14 @@ XC2C4 xc n1c cap_cmim w=65.27u l=65.27u
 * ---- E: x-node capacitance not copied by the Z units (DR12): y driven, x open, z held
 vye ye vcm 0
 vze ze vcm 0
-XE ye xe xe ze gne gpe cn1e cn2e cpe nbe ibe vde 0 ccii lt=15u wp=4u lp=20u
+XE ye xe xe ze gne gpe cn1e cn2e cpe nbe ibe vde 0 ccii lt=15u
 
 * ---- M: one grounded multiplier (K1's form, its x load as in the filter) with n at the node's real
 * impedance, 10 MOhm to vcm, and a 1 nA, 10 us kick (DR29); the ideal resistor stands for the OTAs
 vim vdd vdm 0
 bim vddb ibm i=10n*(temper+273.15)/300.15
 vlbm xm xmfb 0
-XM vcm xm xmfb nm gnm gpm cn1m cn2m cpm nbm ibm vdm 0 ccii lt=15u wp=4u lp=20u
+XM vcm xm xmfb nm gnm gpm cn1m cn2m cpm nbm ibm vdm 0 ccii lt=15u
 XC1M1 nm xm cap_cmim w=66.87u l=66.87u
 XC1M2 nm xm cap_cmim w=66.87u l=66.87u
 XC1M3 nm xm cap_cmim w=66.87u l=66.87u

@@ -64,8 +64,8 @@ def ota_deck():
 
 
 def conveyor_deck(kl_file):
-    """K1, K3 and K2 (with zneg) as ccii lt=15u wp=4u lp=20u, KL as cmult_l, each on its own bias
-    line, and the four cap_cmim groups."""
+    """K1, K3 and K2 (with zneg) as ccii lt=15u, KL as cmult_l, each on its own bias line, and the
+    four cap_cmim groups."""
     caps = []
     for name, side in GROUPS.items():
         caps.append(f"V{name} cap_{name} 0 dc 0 ac 0")
@@ -74,16 +74,16 @@ def conveyor_deck(kl_file):
         "* K1 and K3: x driven by a current, y and z at vcm",
         "I1 0 x1 dc 0 ac 0",
         "Vz1 z1 vcmh dc 0 ac 0",
-        "Xk1 vcmh x1 x1 z1 gn1 gp1 cn11 cn21 cp1 nb1 ibk1 vdd vss ccii lt=15u wp=4u lp=20u",
+        "Xk1 vcmh x1 x1 z1 gn1 gp1 cn11 cn21 cp1 nb1 ibk1 vdd vss ccii lt=15u",
         "I3 0 x3 dc 0 ac 0",
         "Vz3 z3 vcmh dc 0 ac 0",
-        "Xk3 vcmh x3 x3 z3 gn3 gp3 cn13 cn23 cp3 nb3 ibk3 vdd vss ccii lt=15u wp=4u lp=20u",
+        "Xk3 vcmh x3 x3 z3 gn3 gp3 cn13 cn23 cp3 nb3 ibk3 vdd vss ccii lt=15u",
         "* K2 and zneg: x driven by a current (gains, Z conductances), then y driven with x open (C_e)",
         "Vy2 y2 vcmh dc 0 ac 0",
         "I2 0 x2 dc 0 ac 0",
         "Vz2 z2 vcmh dc 0 ac 0",
         "Vzn2 zn2 vcmh dc 0 ac 0",
-        "Xk2 y2 x2 x2 z2 gn2 gp2 cn12 cn22 cp2 nb2 ibk2 vdd vss ccii lt=15u wp=4u lp=20u",
+        "Xk2 y2 x2 x2 z2 gn2 gp2 cn12 cn22 cp2 nb2 ibk2 vdd vss ccii lt=15u",
         "Xzn gn2 gp2 zn2 vdd vss cn12 cn22 cp2 nb2 zneg",
         "* KL: the drawn core, n held at vcm or driven",
         "Il 0 xl dc 0 ac 0",

@@ -35,22 +35,17 @@ def main():
 
     # ---- output units: 1 nA, the least that carries K2's 0.8 nA peak x current (class A)
     gmn, gdsn, vgsn = at_density(n, 10.0, i2 / 1.0 * 20 / 10)   # W=1 L=20 ~ W=1 L=10 at half density
-    gmp, gdsp, vgsp = at_density(p, 10.0, i2 / 2.0)             # W=2 L=10, and W=4 L=20 alike
-    an = 1 * 20                                                 # um2
+    gmp, gdsp, vgsp = at_density(p, 10.0, i2 / 2.0)             # W=2 L=10
+    an, ap = 1 * 20, 2 * 10                                     # um2
     sn = gmn * AVT["nmos"] / np.sqrt(an)
-    print(f"  output unit: NMOS sink W=1 L=20 (gm/ID {gmn:.1f}, sigma(I) {100*sn:.1f}%), {i2*1e9:.1f} nA")
-
-    # The x-side source's current noise is copied into z by the ten Z sinks, so its flicker
-    # reaches z ten times over. K1 to K3 take the source unit at 4x the area and the same W/L,
-    # a quarter of its flicker power; KL's drawn core keeps 2 x 10.
-    for name, w, l in (("K1 to K3, zneg", 4, 20), ("KL (drawn)", 2, 10)):
-        sp = gmp * AVT["pmos"] / np.sqrt(w * l)
-        spn = np.hypot(sn, sp)
-        # ten Z units against the one x-side pair: I_z = I2 (sum eps_z) - 10 I2 eps_x
-        sig_z = np.sqrt(10 + 100) * i2 * spn
-        print(f"  {name}: PMOS source W={w} L={l} (gm/ID {gmp:.1f}, sigma(I) {100*sp:.1f}%); Z offset at "
-              f"I_x = 0: sqrt(110) x I2 x {100*spn:.1f}% = {sig_z*1e9:.2f} nA sigma "
-              f"(budget 0.5 nA; {sig_z*1e10:.1f} mV at 10 MOhm)")
+    sp = gmp * AVT["pmos"] / np.sqrt(ap)
+    spn = np.hypot(sn, sp)
+    # ten Z units against the one x-side pair: I_z = I2 (sum eps_z) - 10 I2 eps_x
+    sig_z = np.sqrt(10 + 100) * i2 * spn
+    print(f"  output unit: NMOS sink W=1 L=20 (gm/ID {gmn:.1f}, sigma(I) {100*sn:.1f}%), "
+          f"PMOS source W=2 L=10 (gm/ID {gmp:.1f}, sigma(I) {100*sp:.1f}%), {i2*1e9:.1f} nA")
+    print(f"  Z offset at I_x = 0: sqrt(110) x I2 x {100*spn:.1f}% = {sig_z*1e9:.2f} nA sigma "
+          f"(budget 0.5 nA; {sig_z*1e10:.1f} mV at 10 MOhm)")
 
     # ---- r_out: NMOS gds/ID ~0.55 /V even at L = 10 um, so the NMOS side is double cascoded
     gmc, gdsc, _ = at_density(n, 1.0, i2 / 4.0)

@@ -1,6 +1,5 @@
 * ccii: CCII+ with ten Z+ units (wallhum-notch)
-* The gp unit is set by wp and lp. KL's drawn core keeps 2u x 10u, and K1 to K3 take 4u x 20u for flicker.
-.subckt ccii y x xfb z gn gp cn1 cn2 cp nb ib vdd vss lt=10u wp=2u lp=10u
+.subckt ccii y x xfb z gn gp cn1 cn2 cp nb ib vdd vss lt=10u
 * ---- bias: ib into a stacked diode; every leg a cascoded copy of the nb unit (5 nA)
 XMB0c ib ib nb vss sg13_lv_nmos w=2u l=10u  ; cascode diode: ib = 2 vgs gives the bias mirrors a cascode gate
 XMB0 nb nb vss vss sg13_lv_nmos w=1u l=10u m=2  ; nb unit, 5 nA (NMOS current is not proportional to W here: ratios by unit count)
@@ -16,7 +15,7 @@ XML_cp b_cp nb vss vss sg13_lv_nmos w=1u l=25u  ; ~2 nA into the cp composite
 XPB1 vbp vbp vdd vdd sg13_lv_pmos w=2u l=10u  ; fold bias diode, the PMOS unit at 5 nA
 XPB5 cn1 vbp vdd vdd sg13_lv_pmos w=2u l=25u  ; ~2 nA into the cn1 composite
 XPB6 cn2 vbp vdd vdd sg13_lv_pmos w=2u l=25u  ; ~2 nA into the cn2 composite
-XPG gp gp vdd vdd sg13_lv_pmos w={wp} l={lp} m=5  ; gp bank: 5 output units as diode at 5 nA, so each unit carries 1 nA
+XPG gp gp vdd vdd sg13_lv_pmos w=2u l=10u m=5  ; gp bank: 5 output units as diode at 5 nA, so each unit carries 1 nA
 XPS bp cp vdd vdd sg13_lv_pmos w=0.15u l=67u  ; composite bottom in triode: S_d/S_s = 450 puts bp 6.1 UT below vdd (vdss + 50 mV at 0 C)
 XPD cp cp bp vdd sg13_lv_pmos w=2u l=2u  ; composite top, 2 nA/sq like every PMOS cascode
 XND cn1 cn1 na vss sg13_lv_nmos w=4u l=1u m=2  ; composite top: replica of the first NMOS cascode
@@ -41,12 +40,12 @@ XCc o1 t cap_cmim w=44.72u l=44.72u  ; C_c 3 pF: zero 1/(2 pi R_t C_c) ~ 4 kHz a
 XPT1 t1 t1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u  ; R_t: two PMOS diodes at I_t, 2/gm ~ 14 MOhm at lt = 10u (drawn wiring), ~21 MOhm at 15u
 XPT2 t t t1 vdd sg13_lv_pmos w=0.15u l=0.5u  ; second diode of R_t
 * ---- output pair at x and ten Z+ units, identical stacks on gp/cp and gn/cn1/cn2
-XPX0 pX gp vdd vdd sg13_lv_pmos w={wp} l={lp}  ; standing source, 1 nA; 20 um2 for 1.6% sigma(I), 80 um2 for 0.8%; its flicker reaches z ten times over
+XPX0 pX gp vdd vdd sg13_lv_pmos w=2u l=10u  ; standing source, 1 nA; 20 um2 for 1.4% sigma(I); same unit everywhere on gp
 XPX1 x cp pX vdd sg13_lv_pmos w=1u l=2u  ; cascode, 2 nA/sq like XPD so its source sits at bp
 XNX2 x cn2 mX vss sg13_lv_nmos w=4u l=1u  ; second cascode: NMOS gds/ID is 0.55 /V, one cascode gives only ~100 GOhm a unit
 XNX1 mX cn1 nX vss sg13_lv_nmos w=4u l=1u  ; first cascode, replica of XND so its source sits at na
 XNX0 nX gn vss vss sg13_lv_nmos w=1u l=20u  ; signal sink, 1 nA; 20 um2 for 2.7% sigma(I); long L for gm/gds
-XPZ10 pZ1 gp vdd vdd sg13_lv_pmos w={wp} l={lp} m=10  ; standing source, 1 nA; same unit everywhere on gp
+XPZ10 pZ1 gp vdd vdd sg13_lv_pmos w=2u l=10u m=10  ; standing source, 1 nA; 20 um2 for 1.4% sigma(I); same unit everywhere on gp
 XPZ11 z cp pZ1 vdd sg13_lv_pmos w=1u l=2u m=10  ; cascode, 2 nA/sq like XPD so its source sits at bp
 XNZ12 z cn2 mZ1 vss sg13_lv_nmos w=4u l=1u m=10  ; second cascode: NMOS gds/ID is 0.55 /V, one cascode gives only ~100 GOhm a unit
 XNZ11 mZ1 cn1 nZ1 vss sg13_lv_nmos w=4u l=1u m=10  ; first cascode, replica of XND so its source sits at na

@@ -26,7 +26,7 @@ Xu5c nl vcm n3 ibo10 vdd vss ota
 Xu6 vcm n3 n3 ibo11 vdd vss ota
 
 * ---- K1: C1 = 295.6 pF at n1 as 11 x 26.87 pF; y at vcm, x1 a virtual ground (bottom plates on x1)
-Xk1 vcm x1 x1fb n1 gn1 gp1 cn1_1 cn2_1 cp1 nb1 ibk1 vdd vss ccii lt=15u wp=4u lp=20u
+Xk1 vcm x1 x1fb n1 gn1 gp1 cn1_1 cn2_1 cp1 nb1 ibk1 vdd vss ccii lt=15u
 XC1a n1 x1 cap_cmim w=66.87u l=66.87u
 XC1b n1 x1 cap_cmim w=66.87u l=66.87u
 XC1c n1 x1 cap_cmim w=66.87u l=66.87u
@@ -35,7 +35,7 @@ XCx1a x1 vss cap_cmim w=57.6u l=57.6u
 XCx1b x1 vss cap_cmim w=57.6u l=57.6u
 
 * ---- K3: C3 = 295.6 pF at n3, as K1
-Xk3 vcm x3 x3fb n3 gn3 gp3 cn1_3 cn2_3 cp3 nb3 ibk3 vdd vss ccii lt=15u wp=4u lp=20u
+Xk3 vcm x3 x3fb n3 gn3 gp3 cn1_3 cn2_3 cp3 nb3 ibk3 vdd vss ccii lt=15u
 XC3a n3 x3 cap_cmim w=66.87u l=66.87u
 XC3b n3 x3 cap_cmim w=66.87u l=66.87u
 XC3c n3 x3 cap_cmim w=66.87u l=66.87u
@@ -49,7 +49,7 @@ Xkl nl vcm xl xlfb ibk4 vdd vss cmult_l
 * ---- K2: C2 = 281.2 pF floating n1-n3. x2 follows n3; top plates on x2, bottom plates on n1, so
 * that x2 carries no plate parasitic (DR3); ten Z+ into n1, zneg's eleven Z- into n3 on K2's gate,
 * cascode and bias lines (gn2 gp2 cn1_2 cn2_2 cp2 nb2); K1's and K3's such lines stay internal
-Xk2 n3 x2 x2fb n1 gn2 gp2 cn1_2 cn2_2 cp2 nb2 ibk2 vdd vss ccii lt=15u wp=4u lp=20u
+Xk2 n3 x2 x2fb n1 gn2 gp2 cn1_2 cn2_2 cp2 nb2 ibk2 vdd vss ccii lt=15u
 Xzn gn2 gp2 n3 vdd vss cn1_2 cn2_2 cp2 nb2 zneg
 XC2a x2 n1 cap_cmim w=65.22u l=65.22u
 XC2b x2 n1 cap_cmim w=65.22u l=65.22u

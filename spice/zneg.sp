@@ -7,7 +7,7 @@ XNC1 mC cn1 nC vss sg13_lv_nmos w=4u l=1u m=11  ; first cascode, as in ccii
 XNC2 pd cn2 mC vss sg13_lv_nmos w=4u l=1u m=11  ; second cascode, as in ccii
 
 * P: eleven copies of the x-side source, standing
-XPC0 pC gp vdd vdd sg13_lv_pmos w=4u l=20u m=11  ; K2's source unit (wp, lp)
+XPC0 pC gp vdd vdd sg13_lv_pmos w=2u l=10u m=11  ; ccii's source unit
 XPC1 pd cp pC vdd sg13_lv_pmos w=1u l=2u m=11  ; cascode on cp, as in ccii
 
 * PMOS mirror pd to zn, 11:11 units

@@ -152,12 +152,7 @@ the 10 nA ib included (conveyor bench).
 | ib | 10 nA PTAT line from bias, into a stacked NMOS diode |
 | vdd, vss | supply |
 
-Parameters: lt, the length of the I_t unit that sets R_t (default 10u, the drawn core; 15u in K1 to
-K3), and wp and lp, the PMOS source unit on gp (default 2u x 10u, the drawn core; 4u x 20u in K1 to
-K3). Every unit on gp, the x-side source included, takes the same size, so the Z copies still match.
-The larger unit is there for flicker. The x-side source's current noise is copied into z by the ten
-Z sinks, so it reaches the node ten times over, and at 4x the area it gives a quarter of the flicker
-power at the same W/L and current. zneg's P copies (XPC0) take K2's 4u x 20u unit.
+Parameter: lt, the length of the I_t unit that sets R_t (default 10u, the drawn core; 15u in K1 to K3).
 
 gn, gp, cn1, cn2, cp and nb are ports because zneg must copy K2's output pair on exactly the same
 lines. They are left open in K1, K3 and KL.
@@ -641,7 +636,7 @@ fed by the fixture's 100 nA PTAT reference, and every held pin sits on a buffere
 | go | one unit's output conductance | unit 11, AC on its held output |
 | c1, c2, c3, cl | C' of each group of four cap_cmim | measured in the deck at the corner's cap models, not read from the netlist |
 | cn1, cnl, cn3 | wire and plate loads on the ladder nodes | read from spice/wires.sp (284, 30 and 139 fF) |
-| alpha1, alpha3, alpha2p | Z+ current gain of ccii lt=15u wp=4u lp=20u | x driven by an AC current at 55 Hz, y and z held at vcm |
+| alpha1, alpha3, alpha2p | Z+ current gain of ccii lt=15u | x driven by an AC current at 55 Hz, y and z held at vcm |
 | alpha2n | zneg's Z- gain on K2's lines | as alpha2p, at zneg's output |
 | alphal | KL's gain, the drawn core cmult_l | its capacitance at n in place (n driven, 30 to 90 Hz) over cl, minus one, taken at each case's notch |
 | gz1, gz3, gz2p, gz2n | Z output conductance | AC on z with x open |
