@@ -7,10 +7,10 @@ wallhum-notch thd bench: THD at 10 Hz, 100 mVpp, and at 0.8 times the notch, in 
 * periods are analysed on a grid of 100 points a period (benches/thdmeas.ngs). At the cold corner (ss,
 * 0 C, as DR2 asks), in the 50 Hz range, also at 0.8 times the 27 C notch, the largest swing on nl
 * and n1 - n3: 0.4 s settling, four whole periods, 64 points a period. Each prints its numerical floor
-* (the input node's THD by the same method), which must lie below -60 dB. For the datasheet, THD at
-* 10 Hz is also taken at 200 to 600 mVpp, until it first passes 1% (finer near the knee: a clipped
-* transient costs 15 to 25 times the Newton iterations of a clean one); the level of 1% is interpolated
-* in dB against log level between the two levels around it.
+* (the input node's THD by the same method), which must lie below -60 dB. For the datasheet, at the
+* typical corner only, THD at 10 Hz is also taken at 200 to 600 mVpp until it first passes 1%, finer
+* near the knee, where a clipped transient costs 15 to 25 times the Newton iterations of a clean one.
+* The level of 1% is interpolated in dB against log level between the two levels around it.
 .include benches/fixture.inc
 .control
 set tmax = 8
@@ -87,35 +87,39 @@ if $opvalid = 1
         set name = "thd_{$rn}_db"
         source benches/thdmeas.ngs
 
-        * THD against input level, up to the first level past 1% (-40 dB), for the datasheet
-        set thdprev = "$&thdout"
-        set levelprev = 100
-        set found = 0
-        foreach level 200 300 400 450 500 550 600
-          if $found = 0
-            let tmp = $level/2000
-            alterparam amp=$&tmp
-            reset
-            set nlabel = reset
-            source benches/newton.ngs
-            tran 1m 0.35 0.15 1m
-            set nlabel = thdlevel_{$rn}_$level
-            source benches/newton.ngs
-            set name = "thd_{$rn}_{$level}mv_db"
-            source benches/thdmeas.ngs
-            if thdout > -40
-              let tmp = $levelprev*exp(ln($level/$levelprev)*(-40 - ($thdprev))/(thdout - ($thdprev)))
-              echo "thd_1pct_{$rn}_mvpp = $&tmp"
-              set found = 1
+        * THD against input level at the typical corner (27 C) only, up to the first level past 1%
+        * (-40 dB), for the datasheet: at ff a clipped transient ran past 30 minutes
+        let dolevel = abs($tcorner - 27) lt 1
+        if dolevel = 1
+          set thdprev = "$&thdout"
+          set levelprev = 100
+          set found = 0
+          foreach level 200 300 400 450 500 550 600
+            if $found = 0
+              let tmp = $level/2000
+              alterparam amp=$&tmp
+              reset
+              set nlabel = reset
+              source benches/newton.ngs
+              tran 1m 0.35 0.15 1m
+              set nlabel = thdlevel_{$rn}_$level
+              source benches/newton.ngs
+              set name = "thd_{$rn}_{$level}mv_db"
+              source benches/thdmeas.ngs
+              if thdout > -40
+                let tmp = $levelprev*exp(ln($level/$levelprev)*(-40 - ($thdprev))/(thdout - ($thdprev)))
+                echo "thd_1pct_{$rn}_mvpp = $&tmp"
+                set found = 1
+              end
+              set thdprev = "$&thdout"
+              set levelprev = $level
             end
-            set thdprev = "$&thdout"
-            set levelprev = $level
           end
+          if $found = 0
+            echo "# thd_{$rn}: below 1% up to 600 mVpp"
+          end
+          alterparam amp=0.05
         end
-        if $found = 0
-          echo "# thd_{$rn}: below 1% up to 600 mVpp"
-        end
-        alterparam amp=0.05
 
         * 0.8 fn at the cold corner only, in the 50 Hz range (each transient of the whole filter costs
         * minutes; the 60 Hz range's swings scale with it)

@@ -143,8 +143,8 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
      - the 40 uV stretch row is out of reach; per-device noise totals misread
      - low
      - contributors from partial sources (benches/noise_top.py); output figure over the DC gain
-     - noise: noise_sum (partial sources against the total, 0.0000% by construction, trapezoid check 0.2%); noise_out_50/60 (130.6 uV at tt, missed, listed)
-     - open: the output figure is listed; one flicker attempt recorded and kept (doc/failures.md 66), 130.6 uV at tt
+     - noise: noise_sum (partial sources against the total, 0.0000% by construction, trapezoid check 0.2%); noise_out_50/60 (139.6 uV at tt, missed, listed)
+     - open: the output figure is listed; one flicker attempt recorded and not kept (doc/failures.md 66 to 69)
    * - DR19
      - a non-monotonic DAC or a lost Z unit passes the rows
      - high
@@ -198,8 +198,8 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
      - the output-noise target lay below the technique's white floor
      - low
      - white floor stated first; flicker target (noise_out_50/60, 90 uV)
-     - noise: white 79.4 uV, flicker 103.8 uV at tt, 50 Hz range (KL 44% of the power), after the flicker attempt
-     - open: the gp source units of K1 to K3 and zneg at 4x area took the row from 139.6 to 130.6 uV at tt; without every flicker source but KL's it would read 105.0 uV, so the row waits on the drawn core (doc/failures.md 66 to 69)
+     - noise: white 79.4 uV, flicker 114.8 uV at tt, 50 Hz range (KL 38.6% of the power)
+     - open: the gp source units of K1 to K3 and zneg at 4x area took the row from 139.6 to 130.6 uV at tt but left the model bench's conveyor deck unsolvable at ss, so they were reverted; without every flicker source but KL's it would read 105.0 uV, so the row waits on the drawn core (doc/failures.md 66 to 69)
    * - DR28
      - tt nodesets do not reach ss or ff
      - medium

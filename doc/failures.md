@@ -314,15 +314,18 @@ from the schematic unless said otherwise.
 
 ## Flicker noise attempt
 
-66. **The output noise rows stay missed after the flicker attempt** (DR27; recorded attempt, tt).
-    In each conveyor the x-side pair carries the flicker: the follower loop makes the x-side sink
-    carry the source's current and the ten Z sinks copy it, so the pair's noise reaches z ten times
-    in amplitude against sqrt(10) for the ten independent Z units. The gp source units of K1 to K3
-    and zneg's copies went to 4u x 20u (the same W/L and current at 4x the area), which took
+66. **The output noise rows stay missed after the flicker attempt** (DR27; recorded attempt). In
+    each conveyor the x-side pair carries the flicker: the follower loop makes the x-side sink carry
+    the source's current and the ten Z sinks copy it, so the pair's noise reaches z ten times in
+    amplitude against sqrt(10) for the ten independent Z units. The gp source units of K1 to K3 and
+    zneg's copies went to 4u x 20u (the same W/L and current at 4x the area), which took
     noise_out_50 from 139.6 to 130.6 uV and noise_out_60 from 125.7 to 118.6 uV at tt, with every
-    row it touches still met at tt (conveyor, ac, loop, stability, thd, power, startup). Kept. The
-    rows cannot be met this way: with every flicker source but KL's removed they would read 105.0
-    and 94.3 uV, and KL is now 44% of the power. The drawn core is not redrawn for flicker (DR27).
+    row it touches met at tt, ss and ff in signoff sim. The CI run of eb183b4 then found the model
+    bench's conveyor deck at ss unsolvable without ngspice's transient fallback (the deck refuses
+    it), which the same deck with the old unit or the old bias block does not show. Not kept: the
+    change is reverted, and the rows cannot be met this way anyway. With every flicker source but
+    KL's removed they would read 105.0 and 94.3 uV at tt, and the drawn core is not redrawn for
+    flicker (DR27).
 67. **The vcm diodes at 4x area gave no start-up figure** (same attempt). Together with the gp
     change, the power-up in range 0, code 0 stopped at the first step after the 2 ms resume with a
     step too small at the reference node, the trap of entry 59; each change alone powers up within
@@ -337,10 +340,29 @@ from the schematic unless said otherwise.
 ## Offsets (fourth attempt)
 
 70. **The offsets row is still missed with the conveyors' sinks at twice the area** (tt, 50
-    samples, signoff sim). With the gp source units at 4x area (entry 66) the worst node read
-    19.6 mV in 1 of 50 samples (sample 30, n1 -19.6 mV and n3 -18.0 mV), against 21.2 mV in 2 of
+    samples, signoff sim). With the gp source units at 4x area (entry 66, since reverted) the worst
+    node read 19.6 mV in 1 of 50 samples (sample 30, n1 -19.6 mV and n3 -18.0 mV), against 21.2 mV in 2 of
     50 before. The gn sink units of K1 to K3 and zneg's copies at 1.4u x 28u (1.96x the area, the
     same W/L) took it to 17.8 mV, still in sample 30, against 15 mV. The Z currents' offset falls
     only as the square root of the area, and the same sinks cost K1 to K3 3.5 dB of gain margin
     (entry 69). Not kept: the row stays listed. Sample 30 moves n1 and n3 together, so the next step
     is to split its ladder offset into the OTAs' and the conveyors' parts before sizing again.
+
+## Drift and the THD level sweep
+
+71. **The 1.1% drift target (DR4) is missed at ff after the bias reshaping** (recorded attempt,
+    kept). The OTA's gm on an exact PTAT current moves +1.30% at 0 C and -2.78% at 70 C at tt,
+    because its n rises with temperature. The bias block's OTA copies (MNO, MNO6) went from
+    0.15/75 to 0.15/44 against MNM's 0.15/75, so their share of the current grows with Ut, and MNMC
+    took one unit more than MNM so that no sits 15 mV under nm, which takes back the mirrors' gain at
+    ff, 70 C. The worst drift fell from 2.77% to 1.39% (CI run of eb183b4: 0.34 to 1.39% over the
+    corners at 0 and 70 C). At ff the notch is still high at both ends: there the OTA's own gm moves
+    +1.36% and -0.49%, since its NMOS mirrors sit near 3 Ut at 70 C and copies at a higher vds gain
+    current, and a further 0.7 to 0.9% at 70 C is not in the OTA's gm. A change of the OTA current
+    that is monotonic in temperature lowers only one end, and at 70 C tt and ss need more current
+    while ff needs less, so no bias reshaping alone reaches 1.1% at ff. Costs: at ss, 1.08 V, code 31
+    now reaches +4.5% over the target (+9.1% before), and MNO's headroom at tt is 44 mV (73 before).
+72. **The THD bench ran past 30 minutes at ff** (CI run of eb183b4). The level sweep for the
+    datasheet reached 500 mVpp at -48 dB and kept going, and the transients near clipping at 1.32 V
+    took far more Newton iterations than at tt, where 1% lies at 433 mVpp. Fix: the level sweep runs
+    at the typical corner only, as the datasheet's curve is typical.
