@@ -105,8 +105,13 @@ def trim_codes(spec, run):
 
 def thd_level(spec, run):
     fig, ax = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+    # the level sweep runs at the typical corner only; the others give the 100 mVpp point
     for corner, (label, colour) in CORNERS.items():
         figs = figures(os.path.join(spec, "thd", corner, "run.log"))
+        if not any(f"thd_{rn}_200mv_db" in figs for rn in RANGES):
+            for rn, marker in zip(RANGES, ("s", "^")):
+                ax.plot(100, figs[f"thd_{rn}_db"], marker, color=colour, label=f"{label}, {rn} Hz range, 100 mVpp")
+            continue
         for rn, style in zip(RANGES, ("-", "--")):
             levels, thd = [100], [figs[f"thd_{rn}_db"]]
             for level in LEVELS[1:]:

@@ -42,7 +42,7 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
      - high
      - notch rows at 27 C; drift rows at 0 and 70 C with the 27 C code
      - trim
-     - closed; the 1.1% drift target is not reached (3.1%, the 5% row holds)
+     - closed; the bias block's OTA copies reshape the PTAT current against n(T) (doc/failures.md 71): worst drift 1.39% at ff against the 1.1% design target (0.34 to 1.39% over the corners, CI run of b9231c8), the 5% row holds
    * - DR5
      - no common-mode window for a stacked degenerated pair at ss, 1.08 V, 0 C
      - high

@@ -24,37 +24,38 @@ gm-C ladder whose grounded capacitors are multiplied by 11 with second-generatio
 
 The filter is stable in time: every capacitance multiplier holds its operating point with its node at
 the node's real impedance (doc/failures.md 36, doc/blocks.md). Every figure below comes from the
-**CI run of commit 454696b** (`.ci/run` on a clean clone, 8 cores; its report is
+**CI run of commit b9231c8** (`.ci/run` on a clean clone, 8 cores; its report is
 build/signoff/wallhum-notch/report.json), at the corners tt, ss (1.08 V, 0 C) and ff (1.32 V, 70 C).
 The filter benches simulate the drawn core cmult_l **extracted** (its layout with capacitance) and the
 other blocks from their **schematics** with the estimated wire loads of spice/wires.sp; the block
-benches simulate schematics, except cap_ratio, which is the extracted core's. doc/extracted.md sets
-the schematic's and the extracted core's figures side by side. Limits are the specification's
-(locked rows) or the project's own.
+benches simulate schematics, except cap_ratio, which is the extracted core's, and the model rows come
+from the Verilog-A **model**. doc/extracted.md sets the schematic's and the extracted core's figures
+side by side. Limits are the specification's (locked rows) or the project's own.
 
 | row | limit | result (tt / ss / ff) | source |
 |---|---|---|---|
-| notch_50 / notch_60 after the 27 C trim, every supply | <= 2% | 0.63 / 0.45% worst (tt), 0.60 / 0.34% (ss), 0.49 / 0.53% (ff) | filter, trim bench |
-| notch_typical | <= 2% | 0.32% | filter, trim bench |
-| drift_50 / drift_60, 0 and 70 C with the 27 C code | <= 5% | 2.54 / 2.58%, 2.41 / 2.33%, 2.77 / 1.80% | filter, trim bench |
-| depth_50 / depth_60 | >= 30 dB | 73.5 / 73.5, 69.0 / 72.1, 51.6 / 52.1 dB | filter, ac bench |
-| depth, 50 mismatch samples (tt) | >= 30 dB | 70.7 / 71.8 dB least | filter, ac bench |
-| ripple_50 / ripple_60 | <= 1.6 dB | 1.25 / 1.26, 1.26 / 1.26, 1.26 / 1.23 dB | filter, ac bench |
-| thd_50 / thd_60, 10 Hz, 100 mVpp | <= -40 dB | -68.2 / -70.0, -67.5 / -68.8, -69.4 / -69.8 dB | filter, thd bench |
+| notch_50 / notch_60 after the 27 C trim, every supply | <= 2% | 0.62 / 0.69% worst (tt), 0.56 / 0.58% (ss), 0.53 / 0.59% (ff) | filter, trim bench |
+| notch_typical | <= 2% | 0.14% | filter, trim bench |
+| drift_50 / drift_60, 0 and 70 C with the 27 C code | <= 5% | 1.05 / 1.05%, 0.90 / 0.86%, 1.39 / 1.23% | filter, trim bench |
+| depth_50 / depth_60 | >= 30 dB | 73.6 / 73.7, 68.9 / 73.2, 51.5 / 52.1 dB | filter, ac bench |
+| depth, 50 mismatch samples (tt) | >= 30 dB | 70.5 / 72.2 dB least | filter, ac bench |
+| ripple_50 / ripple_60 | <= 1.6 dB | 1.25 / 1.26, 1.26 / 1.26, 1.27 / 1.23 dB | filter, ac bench |
+| thd_50 / thd_60, 10 Hz, 100 mVpp | <= -40 dB | -68.2 / -69.7, -68.2 / -68.8, -68.9 / -70.3 dB | filter, thd bench |
 | power, 60 Hz range, reference included | <= 8 uW | 2.45 uW (tt) | filter, power bench |
-| phase_margin, 20 loops in place, codes 0 and 31, both ranges | >= 50 deg | 54.3 / 54.0 / 55.0 deg (KL, the drawn core) | filter, loop bench |
+| phase_margin, 20 loops in place, codes 0 and 31, both ranges | >= 50 deg | 54.2 / 54.0 / 55.0 deg (KL, the drawn core) | filter, loop bench |
 | gain_margin | >= 10 dB | 16.0 / 15.6 / 19.6 dB | filter, loop bench |
-| stability: largest o1 peak-to-peak, kicked, at 0.5 us steps | <= 5 mV | 0.062 / 0.063 / 0.28 mV | filter, stability bench |
-| startup: bias, vcm, x - y and supply current settled | <= 50 ms | 25.6 / 31.2 / 20.6 ms | filter, startup bench |
-| startup_ladder: ladder at t_bias + 4 decay times | <= 15 mV | 1.80 / 2.72 / 0.42 mV | filter, startup bench |
-| offsets: every node and x - y, 50 samples (tt) | <= 15 mV | 21.2 mV in 2 of 50 (listed) | filter, offsets bench |
-| newton_iterations, any one operating point | <= 100 | 24 / 34 / 21 | filter, trim bench |
+| stability: largest o1 peak-to-peak, kicked, at 0.5 us steps | <= 5 mV | 0.062 / 0.064 / 0.28 mV | filter, stability bench |
+| startup: bias, vcm, x - y and supply current settled | <= 50 ms | 25.8 / 33.4 / 20.4 ms | filter, startup bench |
+| startup_ladder: ladder at t_bias + 4 decay times | <= 15 mV | 1.88 / 3.06 / 0.44 mV | filter, startup bench |
+| offsets: every node and x - y, 50 samples (tt) | <= 15 mV | 21.1 mV in 2 of 50 (listed) | filter, offsets bench |
+| newton_iterations, any one operating point | <= 100 | 20 / 34 / 26 | filter, trim bench |
 | mult_pm, mult_gm: one multiplier at 10 MOhm | >= 55 deg, >= 10 dB | 76.6 deg, 21.6 dB least | conveyor bench |
 | conv_k2_bw | >= 11.6 kHz | 2.27 / 2.09 / 2.05 kHz (listed) | conveyor bench |
 | ota_offset, buffer_offset (sigma) | <= 3 mV | 1.94 mV (50 samples), 1.01 mV (20) | ota and buffer benches |
-| model_agreement: Verilog-A model against the transistors, codes 0, 16, 31, both ranges | <= 1.5% | 0.19 / 0.19 / 0.24% (CI run of 29bc693) | model bench |
-| noise_out_50 / noise_out_60: output noise 0.5 to 100 Hz over the DC gain | <= 90 uV | 139.6 / 136.6 / 159.7, 125.7 / 123.2 / 143.7 uV (listed) | filter, noise bench |
-| bias_monotonic: least code step | >= 0.5% | 1.33 / 1.32 / 1.07% | bias bench |
+| model_agreement: Verilog-A model against the transistors, codes 0, 16, 31, both ranges | <= 1.5% | 0.19 / 0.17 / 0.25% | model bench |
+| model_trim_50 / model_trim_60: every code swept on the model, trimmed there | <= 2% | 0.18 / 0.01, 0.11 / 0.13, 0.00 / 0.51% | model bench |
+| noise_out_50 / noise_out_60: output noise 0.5 to 100 Hz over the DC gain | <= 90 uV | 139.4 / 143.0 / 157.8, 125.5 / 128.5 / 142.1 uV (listed) | filter, noise bench |
+| bias_monotonic: least code step | >= 0.5% | 1.38 / 1.40 / 1.07% | bias bench |
 | cmult_l cap_ratio at 75 Hz | 11.00 +/- 1% | 11.073 / 11.077 / 11.084 | extracted core, signoff/cmult_l.toml |
 | core_area (reported) | | 116,316 um2 | drawn core |
 
@@ -67,17 +68,15 @@ minimum, typical and maximum, its source and its run, and the plots of response,
 against level and noise.
 
 **Run time** (architecture section 6). `make test`, the drawn core's sign-off and the trim
-procedure's tests included, took 1,080 s (18.0 minutes) of wall time and 91.4 CPU-minutes (user and
-system) on 8 cores in the CI run of commit 454696b, and 1,189 s (19.8 minutes) and 106.6
-CPU-minutes in that of commit 29bc693, which adds the model bench and its fault, and 1,247 s (20.8
-minutes) and 112.0 CPU-minutes in that of commit f775b78 (the model bench's decks one at a time),
-against budgets of 25 minutes and 190 CPU-minutes; on a 2-core machine that is about 56 minutes,
-inside CI's 120 (an estimate from the CPU time, not a run). Before this commit four CI runs took 18.9 to 27.1 minutes, one over the budget,
-because the start-up bench's power-up ran at 0.5 us steps: its ff run took 12 minutes alone and up to
-19 under the run's load. Its step is now a twentieth of the fastest loop's period, found in the bench
-(at most 1 us), after the buffer's loop was slowed from 76 to 25 kHz at ff (doc/failures.md 59); the
-ff run took 9.8 minutes under the run's load. doc/blocks.md has the table per bench.
-`make sim` took 44 s of wall time on the same machine at commit acf9e79 (ac and power at tt, the layout drawn first).
+procedure's tests included, took 1,243 s (20.7 minutes) of wall time and 108.1 CPU-minutes (user and
+system) on 8 cores in the CI run of commit b9231c8, against budgets of 25 minutes and 190
+CPU-minutes; on a 2-core machine that is about 54 minutes, inside CI's 120 (an estimate from the CPU
+time, not a run). Earlier CI runs took 18.0 to 20.8 minutes (commits 454696b to a8664d2). The CI run
+of eb183b4, one commit before, took 44.7 minutes, because the THD bench's level sweep ran past
+signoff's 30-minute patience at ff (doc/failures.md 72); the sweep now runs at tt only. The start-up
+bench sets the wall time (its ff run, 8.6 minutes under the run's load). doc/blocks.md has the table
+per bench. `make sim` took 44 s of wall time on the same machine at commit acf9e79 (ac and power at
+tt, the layout drawn first); it was not timed again.
 
 ## Commands
 
