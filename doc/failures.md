@@ -319,13 +319,16 @@ from the schematic unless said otherwise.
     the source's current and the ten Z sinks copy it, so the pair's noise reaches z ten times in
     amplitude against sqrt(10) for the ten independent Z units. The gp source units of K1 to K3 and
     zneg's copies went to 4u x 20u (the same W/L and current at 4x the area), which took
-    noise_out_50 from 139.6 to 130.6 uV and noise_out_60 from 125.7 to 118.6 uV at tt, with every
-    row it touches met at tt, ss and ff in signoff sim. The CI run of eb183b4 then found the model
-    bench's conveyor deck at ss unsolvable without ngspice's transient fallback (the deck refuses
-    it), which the same deck with the old unit or the old bias block does not show. Not kept: the
-    change is reverted, and the rows cannot be met this way anyway. With every flicker source but
-    KL's removed they would read 105.0 and 94.3 uV at tt, and the drawn core is not redrawn for
-    flicker (DR27).
+    noise_out_50 from 139.6 to 130.6 uV and noise_out_60 from 125.7 to 118.6 uV at tt, and every
+    row it touches read met at tt, ss and ff in signoff sim. But the conveyor bench's operating point
+    at ss had come from ngspice's transient fallback, which went unseen, and the CI run of eb183b4
+    found the model bench's conveyor deck at ss unsolvable without it (the deck refuses it). Hand
+    runs of that deck fall back with the new unit under either bias block and solve with the old
+    unit. The conveyor bench's first operating point at ss fell back even with the unit at its old
+    size once the size was a subcircuit parameter (w={wp}), while the ccii with literal sizes solves
+    there. Not kept: the change is reverted, and the rows cannot be met this way anyway. With every
+    flicker source but KL's removed they would read 105.0 and 94.3 uV at tt, and the drawn core is
+    not redrawn for flicker (DR27).
 67. **The vcm diodes at 4x area gave no start-up figure** (same attempt). Together with the gp
     change, the power-up in range 0, code 0 stopped at the first step after the 2 ms resume with a
     step too small at the reference node, the trap of entry 59; each change alone powers up within
