@@ -7,9 +7,8 @@ wallhum-notch noise bench: input-referred and output noise from 0.5 to 100 Hz in
 * sweep's first point, 0.5 Hz (within 0.01 dB of the ac bench's 0.1 Hz figure). The integrated plot
 * (every device's partial sources, and gain_dc) is written to noise_<range>.txt, the spectral plot to
 * noise_spectrum_<range>.raw; benches/noise_top.py splits both into white and flicker parts and block
-* instances. The default sparse solver: KLU breaks
-* .noise. The range is a parameter set before the 60 Hz range's operating point, followed by a reset
-* (DR15).
+* instances. The default sparse solver: KLU breaks .noise. The range is a parameter set before the
+* 60 Hz range's operating point, followed by a reset (DR15).
 .include benches/fixture.inc
 .control
 foreach r 0 1

@@ -4,10 +4,10 @@
 Reads noise_50.txt and noise_60.txt (ngspice's integrated noise plot and gain_dc, written by
 benches/noise.sp in $SIGNOFF_DIR). Every figure is output noise over 0.5 to 100 Hz divided by the DC
 gain, built from the devices' partial sources only. The spectral plots (noise_spectrum_<range>.raw)
-are split the same way into noise_spectrum_<range>.csv, the density of the total, its white and flicker
-parts and the five largest contributors, for the datasheet's plot. An OSDI device's own total in the output plot is
-not its noise: ngspice fills that slot with the input-referred value of the device's idid source, so
-those totals are never read here.
+are split the same way into noise_spectrum_<range>.csv (the density of the total, its white and
+flicker parts and the five largest contributors) for the datasheet's plot. An OSDI device's own total
+in the output plot is not its noise: ngspice fills that slot with the input-referred value of the
+device's idid source, so those totals are never read here.
 """
 import collections
 import math
@@ -64,6 +64,15 @@ def partials(rows):
     return values[PREFIX[:-1]], values["gain_dc"], found
 
 
+def by_instance(found, scale):
+    """White and flicker power of each block instance, scaled; numbers or arrays alike."""
+    white = collections.defaultdict(float)
+    flicker = collections.defaultdict(float)
+    for instance, is_white, power in found:
+        (white if is_white else flicker)[instance] += scale * power
+    return white, flicker
+
+
 def read_raw(path):
     """Names and values (points x vectors) of a real binary rawfile written by ngspice."""
     with open(path, "rb") as fh:
@@ -98,21 +107,16 @@ def spectrum(path, gain, ranked, out):
             rows.append((PREFIX + name[len("onoise_"):], values[:, k]))
     total, _, found = partials(rows)
     scale = (1e9 / gain) ** 2
-    white = np.zeros(len(values))
-    flicker = np.zeros(len(values))
-    shares = collections.defaultdict(lambda: np.zeros(len(values)))
-    for instance, is_white, power in found:
-        if is_white:
-            white += scale * power
-        else:
-            flicker += scale * power
-        shares[instance] += scale * power
+    white_of, flicker_of = by_instance(found, scale)
+    zero = np.zeros(len(values))
+    white, flicker = sum(white_of.values(), zero), sum(flicker_of.values(), zero)
     columns = {"freq_hz": values[:, 0], "total": np.sqrt(scale) * total, "white": np.sqrt(white),
                "flicker": np.sqrt(flicker)}
     rest = white + flicker
     for instance in ranked:
-        columns[instance] = np.sqrt(shares[instance])
-        rest = rest - shares[instance]
+        share = white_of[instance] + flicker_of[instance]
+        columns[instance] = np.sqrt(share)
+        rest = rest - share
     columns["rest"] = np.sqrt(np.maximum(rest, 0.0))
     with open(out, "w") as fh:
         fh.write(f"# wallhum-notch noise bench (benches/noise_top.py): output noise density over the DC"
@@ -137,10 +141,7 @@ def main():
         # powers referred to the input through the DC gain, in uV^2
         scale = (1e6 / gain) ** 2
         total_power = scale * total * total
-        white = collections.defaultdict(float)
-        flicker = collections.defaultdict(float)
-        for instance, is_white, power in found:
-            (white if is_white else flicker)[instance] += scale * power
+        white, flicker = by_instance(found, scale)
         white_sum = sum(white.values())
         flicker_sum = sum(flicker.values())
         error = 100 * abs(white_sum + flicker_sum - total_power) / total_power

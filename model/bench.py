@@ -253,15 +253,15 @@ def code_sweeps(notches):
 
 def write_codes(notches, picks, temp, path):
     """The model's notch at every code in both ranges, the picked code marked."""
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
     with open(path, "w") as f:
         f.write("# wallhum-notch model bench (model/bench.py): the Verilog-A model's notch at every code,"
-                f" {os.environ.get('SIGNOFF_CORNER', '?')}, {temp:g} C\n")
+                f" {corner}, {temp:g} C\n")
         f.write("source,corner,range_hz,code,notch_hz,depth_db,picked\n")
         for rng, code in ALL_CODES:
             fn, depth = notches[(rng, code)]
             mark = int(picks[rng]["code"] == code)
-            f.write(f"model,{os.environ.get('SIGNOFF_CORNER', '?')},{int(TARGET[rng])},{code},{fn:.5f},"
-                    f"{20 * np.log10(depth):.2f},{mark}\n")
+            f.write(f"model,{corner},{int(TARGET[rng])},{code},{fn:.5f},{20 * np.log10(depth):.2f},{mark}\n")
 
 
 def characterise(run, env):
