@@ -108,7 +108,7 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
      - medium
      - loss angle and K2 bandwidth rows
      - conveyor (conv_loss, conv_k2_bw)
-     - conv_loss closed; conv_k2_bw open (2.4 kHz, see DR29)
+     - conv_loss closed; conv_k2_bw open (2.05 to 2.27 kHz, CI run of b9231c8; see DR29)
    * - DR13
      - the ripple window ends at a coarse-grid notch; MIN and MAX see only grid points
      - medium
@@ -132,7 +132,7 @@ in the README; other figures name their ``signoff sim`` run. *Open* rows are in 
      - medium
      - a row: every node and x - y within 15 mV in each of 50 samples
      - offsets (50 samples)
-     - open: 21.2 mV in 2 of 50 samples at tt (signoff/pending)
+     - open: 21.1 mV in 2 of 50 samples at tt (CI run of b9231c8), four recorded attempts (signoff/pending)
    * - DR17
      - start-up never simulated
      - high
